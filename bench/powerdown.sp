@@ -1,0 +1,178 @@
+sadrim power-down bench: entry at three phases of REF, then idle with REF running
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuit/timing.spice
+.include circuit/delay_line.spice
+.include circuit/s3_switch.spice
+.include circuit/clamp.spice
+.include circuit/precharge.spice
+.include circuit/comparator.spice
+.include circuit/reservoir.spice
+.include circuit/sadrim.spice
+.include bench/load/slicer.spice
+.include bench/load/slicer_bank.spice
+.include bench/load/logic_buffer.spice
+.param vdd=1.8 code=4
+.options num_threads=1
+
+.param vdd=1.8 code=4 toff=9.5n
+.options num_threads=1
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvdda vdda 0 {vdd}
+* slicers and bench logic, not counted
+vvddl vddl 0 {vdd}
+
+* REFERENCE, 50 OHM AND 50 PS EDGES
+vref refs 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+rref refs ref 50
+
+* MODE AND CODE THROUGH LOGIC BUFFERS
+* EN falls at toff: 9.5 ns with REF low, 11.2 ns inside the rising switch pulse,
+* 11.8 ns with REFD high
+ven ens 0 pwl(0 {vdd} {toff} {vdd} {toff+50p} 0)
+vres ress 0 {vdd}
+vcmp cmps 0 0
+vc4 c4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vc3 c3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vc2 c2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc0 c0s 0 {vdd*(code-2*floor(code/2))}
+xb1 ens en vddl 0 logic_buffer
+xb2 ress resen vddl 0 logic_buffer
+xb3 cmps cmpen vddl 0 logic_buffer
+xb4 c4s code4 vddl 0 logic_buffer
+xb5 c3s code3 vddl 0 logic_buffer
+xb6 c2s code2 vddl 0 logic_buffer
+xb7 c1s code1 vddl 0 logic_buffer
+xb8 c0s code0 vddl 0 logic_buffer
+
+* DRIVER, INDUCTOR AND BANK
+xdut vdd vdda 0 en ref code4 code3 code2 code1 code0 resen cmpen ckcal dec rstn out lx cer sadrim
+ll lx lxa 20n
+rl lxa cer 18.7
+vload out clk 0
+* data: a fixed 16-bit pattern, changed in the low phase of the clock, 50 Ohm each side
+vdp dps 0 pwl(0 {vdd/2+0.05} 2.8n {vdd/2+0.05} 2.85n {vdd/2-0.05} 4.8n {vdd/2-0.05} 4.85n {vdd/2+0.05}
++ 8.8n {vdd/2+0.05} 8.85n {vdd/2-0.05} 12.8n {vdd/2-0.05} 12.85n {vdd/2+0.05} 14.8n {vdd/2+0.05} 14.85n {vdd/2-0.05}
++ 16.8n {vdd/2-0.05} 16.85n {vdd/2+0.05} 22.8n {vdd/2+0.05} 22.85n {vdd/2-0.05} 24.8n {vdd/2-0.05} 24.85n {vdd/2+0.05}
++ 26.8n {vdd/2+0.05} 26.85n {vdd/2-0.05} 30.8n {vdd/2-0.05} 30.85n {vdd/2+0.05} 32n {vdd/2+0.05}) r=0
+vdn dns 0 {vdd/2}
+rdp dps dp 50
+rdn dns dn 50
+xbank clk dp dn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 slicer_bank
+
+.ic v(cer)={vdd/2}
+.tran 10p 40n
+
+.control
+let worst = 0
+let lxhi = 0
+let lxlo = 0
+let outhi = 0
+let outlo = 0
+let outend = 0
+* ref low
+alterparam toff = 9.5n
+reset
+run
+meas tran idd avg i(vvdd) from=30n to=40n
+meas tran idda avg i(vvdda) from=30n to=40n
+let itot = -(idd + idda)*1e6
+echo "idd_ref_low_ua = $&itot"
+if itot gt worst
+  let worst = itot
+end
+meas tran lmax max v(lx) from=8n to=30n
+meas tran lmin min v(lx) from=8n to=30n
+meas tran omax max v(out) from=8n to=30n
+meas tran omin min v(out) from=8n to=30n
+meas tran oend find v(out) at=40n
+if lmax gt lxhi
+  let lxhi = lmax
+end
+if lmin lt lxlo
+  let lxlo = lmin
+end
+if omax gt outhi
+  let outhi = omax
+end
+if omin lt outlo
+  let outlo = omin
+end
+if oend gt outend
+  let outend = oend
+end
+
+* in pulse
+alterparam toff = 11.2n
+reset
+run
+meas tran idd avg i(vvdd) from=30n to=40n
+meas tran idda avg i(vvdda) from=30n to=40n
+let itot = -(idd + idda)*1e6
+echo "idd_in_pulse_ua = $&itot"
+if itot gt worst
+  let worst = itot
+end
+meas tran lmax max v(lx) from=8n to=30n
+meas tran lmin min v(lx) from=8n to=30n
+meas tran omax max v(out) from=8n to=30n
+meas tran omin min v(out) from=8n to=30n
+meas tran oend find v(out) at=40n
+if lmax gt lxhi
+  let lxhi = lmax
+end
+if lmin lt lxlo
+  let lxlo = lmin
+end
+if omax gt outhi
+  let outhi = omax
+end
+if omin lt outlo
+  let outlo = omin
+end
+if oend gt outend
+  let outend = oend
+end
+
+* refd high
+alterparam toff = 11.8n
+reset
+run
+meas tran idd avg i(vvdd) from=30n to=40n
+meas tran idda avg i(vvdda) from=30n to=40n
+let itot = -(idd + idda)*1e6
+echo "idd_refd_high_ua = $&itot"
+if itot gt worst
+  let worst = itot
+end
+meas tran lmax max v(lx) from=8n to=30n
+meas tran lmin min v(lx) from=8n to=30n
+meas tran omax max v(out) from=8n to=30n
+meas tran omin min v(out) from=8n to=30n
+meas tran oend find v(out) at=40n
+if lmax gt lxhi
+  let lxhi = lmax
+end
+if lmin lt lxlo
+  let lxlo = lmin
+end
+if omax gt outhi
+  let outhi = omax
+end
+if omin lt outlo
+  let outlo = omin
+end
+if oend gt outend
+  let outend = oend
+end
+
+echo "idd_ua = $&worst"
+echo "entry_lx_max_v = $&lxhi"
+echo "entry_lx_min_v = $&lxlo"
+echo "entry_out_max_v = $&outhi"
+echo "entry_out_min_v = $&outlo"
+echo "out_final_v = $&outend"
+.endc
+.end

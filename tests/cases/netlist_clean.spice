@@ -1,0 +1,10 @@
+.subckt case_inverter A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends case_inverter
+
+.subckt case_buffer A Y VDD VSS
+x1 A M VDD VSS case_inverter
+x2 M Y VDD VSS case_inverter
+.ends case_buffer

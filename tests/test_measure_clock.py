@@ -1,0 +1,433 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure_clock  # noqa: E402
+
+VDD = 1.8
+PERIOD = 2e-9
+STEP = 2e-12
+END = 22e-9
+DELAY = 0.5e-9
+RISE_FULL = 250e-12  # 20-80 % in 150 ps
+FALL_FULL = 200e-12  # 20-80 % in 120 ps
+SKEW = 2e-12
+PATTERN = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1]
+START, STOP, CYCLES = 4.3e-9, 20.3e-9, 8
+
+
+# SYNTHETIC BENCH
+
+def times():
+    return np.arange(0, END + STEP / 2, STEP)
+
+
+def trapezoid(time, delay=DELAY, rise_full=RISE_FULL, fall_full=FALL_FULL):
+    flat = PERIOD / 2 - (rise_full + fall_full) / 2
+    points, levels = [0.0], [0.0]
+    for start in np.arange(delay, END + PERIOD, PERIOD):
+        points += [start, start + rise_full, start + rise_full + flat, start + rise_full + flat + fall_full]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points, levels)
+
+
+def rise_instant(cycle, delay=DELAY):
+    return delay + cycle * PERIOD + RISE_FULL / 2
+
+
+def dent(time, centre, depth, width=200e-12):
+    """Triangle of the given depth and base centred on the sample nearest an instant."""
+    centre = np.round(centre / STEP) * STEP
+    return np.interp(time, [centre - width / 2, centre, centre + width / 2], [0, depth, 0])
+
+
+def data(time):
+    points, levels = [0.0], [0.05]
+    for cycle in range(int(END / PERIOD) + 1):
+        change = DELAY + cycle * PERIOD + 1.5e-9
+        level = 0.05 if PATTERN[(cycle + 1) % len(PATTERN)] else -0.05
+        points += [change, change + 20e-12]
+        levels += [levels[-1], level]
+    return np.interp(time, points, levels)
+
+
+def decisions(time, clock, data_values, flip=(), latency=150e-12):
+    """A slicer that latches sign(d) some time after each rising 50 % crossing of its clock."""
+    rises, _ = measure_clock.clock_edges(time, clock, VDD)
+    points, levels = [0.0], [0.0]
+    for index, rise in enumerate(rises):
+        level = VDD if np.interp(rise, time, data_values) > 0 else 0.0
+        if index in flip:
+            level = VDD - level
+        points += [rise + latency, rise + latency + 20e-12]
+        levels += [levels[-1], level]
+    return np.interp(time, points, levels)
+
+
+def bench(time=None):
+    time = times() if time is None else time
+    wave = {"time": time, "d": data(time)}
+    for k in range(16):
+        wave[f"ck{k}"] = trapezoid(time, DELAY + k * SKEW)
+        wave[f"q{k}"] = decisions(time, wave[f"ck{k}"], wave["d"])
+    wave["ivdd"] = np.full_like(time, 1e-3)
+    wave["ivdda"] = np.zeros_like(time)
+    wave["vdd_node"] = np.full_like(time, VDD)
+    wave["vdda_node"] = np.full_like(time, VDD)
+    wave["cer"] = np.full_like(time, VDD / 2)
+    wave["out"] = wave["ck0"].copy()
+    wave["lx"] = wave["ck0"].copy()
+    wave["iload"] = 1e-12 * np.gradient(wave["ck0"], time)
+    return wave
+
+
+def write(path, wave):
+    names = list(wave)
+    table = np.column_stack([wave[name] for name in names])
+    np.savetxt(path, table, fmt="%.9e", header=" ".join(names), comments="")
+    return path
+
+
+def run(tmp_path, wave, *extra, start=START, stop=STOP):
+    path = write(tmp_path / "wave.txt", wave)
+    arguments = ["--wave", str(path), "--vdd", str(VDD), "--start", str(start), "--stop", str(stop), *extra]
+    options = measure_clock.arguments(arguments)
+    return dict(measure_clock.figures(options))
+
+
+def fails(tmp_path, wave_or_text, *extra, start=START, stop=STOP):
+    path = tmp_path / "wave.txt"
+    if isinstance(wave_or_text, str):
+        path.write_text(wave_or_text)
+    elif wave_or_text is not None:
+        write(path, wave_or_text)
+    arguments = ["--wave", str(path), "--vdd", str(VDD), "--start", str(start), "--stop", str(stop), *extra]
+    with pytest.raises(SystemExit) as stopped:
+        measure_clock.main(arguments)
+    assert stopped.value.code not in (0, None)
+
+
+# EDGES
+
+def test_edges_at_half_supply():
+    time = times()
+    rises, falls = measure_clock.clock_edges(time, trapezoid(time), VDD)
+    assert rises[3] == pytest.approx(rise_instant(3), abs=1e-15)
+    assert falls[3] - rises[3] == pytest.approx(PERIOD / 2, abs=1e-15)
+
+
+def test_ringing_near_half_supply_adds_no_edge():
+    time = times()
+    clock = trapezoid(time) - dent(time, rise_instant(4) + 400e-12, 0.55 * VDD, 40e-12)
+    rises, falls = measure_clock.clock_edges(time, clock, VDD)
+    assert len(rises) == len(measure_clock.clock_edges(time, trapezoid(time), VDD)[0])
+    assert rises[4] == pytest.approx(rise_instant(4), abs=1e-15)
+
+
+def test_rise_and_fall_are_not_swapped(tmp_path):
+    figures = run(tmp_path, bench())
+    assert figures["rise_ps"] == pytest.approx(150, abs=0.05)
+    assert figures["fall_ps"] == pytest.approx(120, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(2, 9), (9, 2)])
+def test_slowest_edges_over_slicers(tmp_path, order):
+    wave = bench()
+    slower, slow = order
+    wave[f"ck{slower}"] = trapezoid(wave["time"], DELAY, rise_full=350e-12, fall_full=300e-12)
+    wave[f"ck{slow}"] = trapezoid(wave["time"], DELAY, rise_full=300e-12, fall_full=250e-12)
+    figures = run(tmp_path, wave)
+    assert figures["rise_ps"] == pytest.approx(210, abs=0.05)
+    assert figures["fall_ps"] == pytest.approx(180, abs=0.05)
+
+
+def test_edge_that_never_reaches_80_percent_is_a_lower_limit():
+    time = times()
+    clock = np.minimum(trapezoid(time), 0.7 * VDD)
+    rises, falls = measure_clock.clock_edges(time, clock, VDD)
+    duration, bounded = measure_clock.transition(time, clock, VDD, rises[2], falls[1], falls[2], True)
+    assert bounded
+    assert duration == pytest.approx(falls[2] - (rises[2] - 0.3 * RISE_FULL), abs=1e-15)
+
+
+# FLAT TOPS AND BOTTOMS
+
+def test_clean_levels(tmp_path):
+    figures = run(tmp_path, bench())
+    assert figures["top_frac"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["bottom_frac"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(5, 11), (11, 5)])
+def test_worst_droop_over_slicers(tmp_path, order):
+    wave = bench()
+    deeper, shallow = order
+    time = wave["time"]
+    high_centre = rise_instant(5) + PERIOD / 4
+    low_centre = rise_instant(6) + 3 * PERIOD / 4
+    wave[f"ck{deeper}"] = trapezoid(time) - dent(time, high_centre, 0.10 * VDD) + dent(time, low_centre, 0.04 * VDD)
+    wave[f"ck{shallow}"] = trapezoid(time) - dent(time, high_centre, 0.07 * VDD) + dent(time, low_centre, 0.02 * VDD)
+    figures = run(tmp_path, wave)
+    assert figures["top_frac"] == pytest.approx(0.90, abs=1e-6)
+    assert figures["bottom_frac"] == pytest.approx(0.04, abs=1e-6)
+
+
+def test_droop_outside_middle_window_is_not_judged(tmp_path):
+    wave = bench()
+    time = wave["time"]
+    edge_of_top = rise_instant(5) + 200e-12
+    wave["ck3"] = trapezoid(time) - dent(time, edge_of_top, 0.2 * VDD, 80e-12)
+    assert run(tmp_path, wave)["top_frac"] == pytest.approx(1.0, abs=1e-9)
+
+
+# ENERGY
+
+def test_energy_of_known_supply_charge(tmp_path):
+    wave = bench()
+    time = wave["time"]
+    charge, width = 1.5e-12, 100e-12
+    points, currents = [0.0], [0.0]
+    for start in np.arange(DELAY, END, PERIOD):
+        points += [start, start + width / 2, start + width]
+        currents += [0.0, 2 * charge / width, 0.0]
+    wave["ivdd"] = np.interp(time, points, currents)
+    wave["ivdda"] = np.full_like(time, 10e-6)
+    figures = run(tmp_path, wave)
+    unit = 1e-12 * VDD ** 2
+    assert figures["energy_vdd_cv2"] == pytest.approx(charge * VDD / unit, rel=1e-4)
+    assert figures["energy_vdda_cv2"] == pytest.approx(10e-6 * VDD * PERIOD / unit, rel=1e-4)
+    assert figures["energy_cv2"] == pytest.approx((charge * VDD + 10e-6 * VDD * PERIOD) / unit, rel=1e-4)
+    assert figures["power_mw"] == pytest.approx((charge * VDD / PERIOD + 10e-6 * VDD) * 1e3, rel=1e-4)
+
+
+def test_energy_uses_supply_node_voltage(tmp_path):
+    wave = bench()
+    wave["vdd_node"] = np.full_like(wave["time"], 1.7)
+    figures = run(tmp_path, wave)
+    assert figures["energy_cv2"] == pytest.approx(1e-3 * 1.7 * PERIOD / (1e-12 * VDD ** 2), rel=1e-6)
+
+
+def test_window_rounds_to_whole_cycles():
+    window = measure_clock.Window(times(), START, STOP + 0.4 * PERIOD, PERIOD)
+    assert window.cycles == CYCLES
+    assert window.stop == pytest.approx(STOP, abs=1e-18)
+
+
+# RESERVOIR
+
+@pytest.mark.parametrize("offset", [-12e-3, 7e-3])
+def test_reservoir_offset_and_sign(tmp_path, offset):
+    wave = bench()
+    time = wave["time"]
+    wave["cer"] = VDD / 2 + offset + 0.095 * np.sin(2 * np.pi * time / PERIOD)
+    figures = run(tmp_path, wave)
+    assert figures["cer_offset_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+    assert figures["cer_error_pct"] == pytest.approx(abs(offset) / (VDD / 2) * 100, abs=0.002)
+
+
+def test_reservoir_uses_last_eight_cycles(tmp_path):
+    wave = bench()
+    time = wave["time"]
+    wave["cer"] = np.where(time < STOP - 8 * PERIOD, 0.5, VDD / 2 + 0.02)
+    assert run(tmp_path, wave, start=START - PERIOD)["cer_offset_mv"] == pytest.approx(20, abs=0.01)
+
+
+# LOAD
+
+def test_load_capacitance(tmp_path):
+    wave = bench()
+    wave["iload"] = 1.37e-12 * np.gradient(wave["ck0"], wave["time"])
+    assert run(tmp_path, wave)["load_pf"] == pytest.approx(1.37, rel=1e-3)
+
+
+# SLICER DECISIONS
+
+def test_correct_bank_makes_no_error(tmp_path):
+    assert run(tmp_path, bench())["slicer_errors"] == 0
+
+
+def test_slicer_with_wrong_decisions(tmp_path):
+    wave = bench()
+    first = 2  # rising edge at 4.625 ns is the first in the window
+    wave["q6"] = decisions(wave["time"], wave["ck6"], wave["d"], flip={first, first + 3, first + 7})
+    wave["q12"] = decisions(wave["time"], wave["ck12"], wave["d"], flip={first - 1, first + 8})
+    assert run(tmp_path, wave)["slicer_errors"] == 3
+
+
+def test_late_decision_is_read_after_the_falling_edge(tmp_path):
+    wave = bench()
+    wave["q3"] = decisions(wave["time"], wave["ck3"], wave["d"], latency=1.2e-9)
+    assert run(tmp_path, wave)["slicer_errors"] == 0
+
+
+def test_inverted_decisions_all_wrong(tmp_path):
+    wave = bench()
+    for k in range(16):
+        wave[f"q{k}"] = VDD - wave[f"q{k}"]
+    assert run(tmp_path, wave)["slicer_errors"] == 16 * CYCLES
+
+
+def test_missing_phases_count_as_errors():
+    wave = bench()
+    time = wave["time"]
+    window = measure_clock.Window(time, START, STOP, PERIOD)
+    clock = np.where((time > 9e-9) & (time < 14e-9), 0.0, wave["ck4"])
+    assert measure_clock.decision_errors(time, clock, wave["q4"], wave["d"], VDD, window) == 2
+
+
+def test_silent_slicer_and_silent_bank():
+    wave = bench()
+    time = wave["time"]
+    window = measure_clock.Window(time, START, STOP, PERIOD)
+    silent = np.zeros_like(time)
+    assert measure_clock.decision_errors(time, silent, wave["q0"], wave["d"], VDD, window) == CYCLES
+    for k in range(16):
+        wave[f"ck{k}"] = silent
+    assert measure_clock.slicer_errors(wave, VDD, window) == 16 * CYCLES
+
+
+def test_silent_slicer_counts_and_leaves_edges_unmeasured(tmp_path, capsys):
+    wave = bench()
+    wave["ck8"] = np.zeros_like(wave["time"])
+    figures = run(tmp_path, wave)
+    assert figures["slicer_errors"] == CYCLES
+    assert "rise_ps" not in figures and "top_frac" not in figures and "load_pf" not in figures
+    assert "energy_cv2" in figures
+    assert "ck8 has no rising or no falling edge" in capsys.readouterr().err
+
+
+# WAKE
+
+def wake_bench(good_from):
+    wave = bench()
+    time = wave["time"]
+    wave["en"] = np.interp(time, [0, 1e-9, 1.05e-9], [0, 0, VDD])
+    wave["run"] = np.interp(time, [0, 3e-9, 3.05e-9], [0, 0, VDD])
+    for k in range(16):
+        weak = np.minimum(wave[f"ck{k}"], 0.9 * VDD)
+        wave[f"ck{k}"] = np.where(time < good_from, weak, wave[f"ck{k}"])
+    wave["out"] = wave["ck0"] - dent(time, 0.5e-9, 0.5) - dent(time, 2e-9, 0.2)
+    return wave
+
+
+def test_wake_time(tmp_path):
+    cycle = 5
+    figures = run(tmp_path, wake_bench(rise_instant(cycle) - 0.3e-9), "--wake")
+    assert figures["wake_ns"] == pytest.approx((rise_instant(cycle) - 1.025e-9) * 1e9, abs=1e-4)
+    assert figures["out_min_v"] == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_wake_from_first_phase(tmp_path):
+    wave = wake_bench(0)
+    wave["run"] = np.full_like(wave["time"], VDD)
+    assert run(tmp_path, wave, "--wake")["wake_ns"] == pytest.approx((rise_instant(1) - 1.025e-9) * 1e9, abs=1e-4)
+
+
+def test_wake_waits_for_edges(tmp_path):
+    wave = wake_bench(0)
+    wave["run"] = np.full_like(wave["time"], VDD)
+    time = wave["time"]
+    for k in range(16):
+        slow = trapezoid(time, DELAY + k * SKEW, rise_full=450e-12)
+        wave[f"ck{k}"] = np.where(time < rise_instant(5) - 0.3e-9, slow, wave[f"ck{k}"])
+    assert run(tmp_path, wave, "--wake")["wake_ns"] == pytest.approx((rise_instant(5) - 1.025e-9) * 1e9, abs=1e-4)
+
+
+def test_wake_waits_for_run(tmp_path):
+    wave = wake_bench(0)
+    wave["run"] = np.interp(wave["time"], [0, 7.2e-9, 7.25e-9], [0, 0, VDD])
+    assert run(tmp_path, wave, "--wake")["wake_ns"] == pytest.approx((rise_instant(4) - 1.025e-9) * 1e9, abs=1e-4)
+
+
+def test_wake_waits_for_reservoir(tmp_path):
+    wave = wake_bench(0)
+    time = wave["time"]
+    wave["cer"] = np.where(time < 11e-9, VDD / 2 * 0.97, VDD / 2 * 1.01)
+    assert run(tmp_path, wave, "--wake")["wake_ns"] == pytest.approx((rise_instant(5) - 1.025e-9) * 1e9, abs=1e-4)
+    wave["cer"] = np.where(time < 11e-9, VDD / 2 * 0.97, VDD / 2 * 1.03)
+    figures = run(tmp_path, wave, "--wake")
+    assert figures["wake_ns"] == pytest.approx((END + 1e-6) * 1e9, abs=1e-6)
+
+
+def test_wake_never_reached(tmp_path, capsys):
+    figures = run(tmp_path, wake_bench(END + 1e-9), "--wake")
+    assert figures["wake_ns"] == pytest.approx((END + 1e-6) * 1e9, abs=1e-6)
+    assert "record's length" in capsys.readouterr().err
+
+
+def test_wake_needs_its_columns(tmp_path):
+    fails(tmp_path, bench(), "--wake")
+
+
+# BAD INPUT
+
+def test_missing_file(tmp_path):
+    fails(tmp_path, None)
+
+
+def test_missing_column(tmp_path):
+    wave = bench()
+    del wave["q7"]
+    fails(tmp_path, wave)
+
+
+def test_garbled_row(tmp_path):
+    text = write(tmp_path / "good.txt", bench()).read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    fails(tmp_path, "\n".join(text))
+
+
+def test_short_row(tmp_path):
+    text = write(tmp_path / "good.txt", bench()).read_text().splitlines()
+    text[500] = text[500].rsplit(" ", 1)[0]
+    fails(tmp_path, "\n".join(text))
+
+
+def test_not_a_number(tmp_path):
+    wave = bench()
+    wave["ivdd"][700] = np.nan
+    fails(tmp_path, wave)
+
+
+def test_header_alone(tmp_path):
+    fails(tmp_path, "time ck0\n")
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 10e-9), (10e-9, 30e-9), (10e-9, 10.5e-9)])
+def test_window_outside_record(tmp_path, start, stop):
+    fails(tmp_path, bench(), start=start, stop=stop)
+
+
+def test_clock_stuck_high_is_a_silent_bank(tmp_path):
+    wave = bench()
+    for k in range(16):
+        wave[f"ck{k}"] = np.full_like(wave["time"], VDD)
+    figures = run(tmp_path, wave)
+    assert figures["slicer_errors"] == 16 * CYCLES
+    assert "rise_ps" not in figures and "fall_ps" not in figures
+
+
+def test_record_ending_before_last_decision(tmp_path):
+    wave = bench()
+    keep = wave["time"] <= 19.9e-9
+    fails(tmp_path, {name: values[keep] for name, values in wave.items()}, start=3.9e-9, stop=19.9e-9)
+
+
+def test_environment_defaults_and_exit_status(tmp_path):
+    write(tmp_path / "wave.txt", bench())
+    script = str(ROOT / "tools" / "measure_clock.py")
+    window = ["--start", str(START), "--stop", str(STOP)]
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    done = subprocess.run([sys.executable, script, *window], env=environment, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "energy_cv2 = 1.11111" in done.stdout
+    del environment["SIGNOFF_VDD"]
+    done = subprocess.run([sys.executable, script, *window], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0 and not done.stdout
