@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CODES ?= 4,6,8,9,10,11,12,13,14,16,18,20
+CODES ?= 0,2,4,6,8,10,12,16
 
 .PHONY: build check test signoff pending handset sweep clean
 
@@ -23,13 +23,15 @@ pending:
 
 # MAIN JOB: HANDSET BENCH AT TYPICAL
 handset:
-	signoff sim signoff/sadrim.toml handset --corner tt
-	$(PYTHON) tools/plot_clock.py build/signoff/sadrim.sim.handset/spec/handset/tt/wave.txt doc/handset_tt.png
+	signoff sim signoff/sadrim.toml handset --corner tt --out build/handset
+	$(PYTHON) tools/plot_clock.py build/handset/spec/handset/tt/wave.txt doc/handset_tt.png \
+		--start 20e-9 --title "handset bench, tt, schematic"
+
 
 # CODE SWEEP AT TYPICAL
 sweep:
-	signoff sim signoff/sadrim.toml handset --corner tt --at code=$(CODES)
-	$(PYTHON) tools/plot_sweep.py build/signoff/sadrim.sim.handset/spec/values.csv doc/energy_code_tt.png
+	signoff sim signoff/sadrim.toml handset --corner tt --at code=$(CODES) --out build/sweep
+	$(PYTHON) tools/plot_sweep.py build/sweep/spec/handset doc/energy_code_tt.png
 
 clean:
 	rm -rf build

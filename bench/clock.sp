@@ -11,10 +11,8 @@ sadrim clock bench: wake from power-down with C_ER empty, wait, search, run
 .include bench/load/slicer.spice
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
-.param vdd=1.8 code=4
-.options num_threads=1 method=gear
 
-.param vdd=1.8 code=4
+.param vdd=1.8 code=2
 .options num_threads=1
 
 * SUPPLIES

@@ -11,7 +11,7 @@ sadrim handset bench: whole driver in run mode with a hand-set code
 .include bench/load/slicer.spice
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
-.param vdd=1.8 code=4
+.param vdd=1.8 code=2
 .options num_threads=1
 
 * SUPPLIES
@@ -120,6 +120,10 @@ let lxhi = vecmax(v(lx))
 let lxlo = vecmin(v(lx))
 echo "lx_max_v = $&lxhi"
 echo "lx_min_v = $&lxlo"
+
+* CKCAL MUST STAND STILL IN RUN MODE
+let ckswing = vecmax(v(ckcal)) - vecmin(v(ckcal))
+echo "ckcal_swing_v = $&ckswing"
 
 * WAVES FOR THE CLOCK MEASUREMENT
 let ck0 = v(xbank.ck0)

@@ -11,10 +11,8 @@ sadrim power-down bench: entry at three phases of REF, then idle with REF runnin
 .include bench/load/slicer.spice
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
-.param vdd=1.8 code=4
-.options num_threads=1
 
-.param vdd=1.8 code=4 toff=9.5n
+.param vdd=1.8 code=2 toff=9.5n search=0
 .options num_threads=1
 
 * SUPPLIES
@@ -29,10 +27,11 @@ rref refs ref 50
 
 * MODE AND CODE THROUGH LOGIC BUFFERS
 * EN falls at toff: 9.5 ns with REF low, 11.2 ns inside the rising switch pulse,
-* 11.8 ns with REFD high
+* 11.8 ns with REFD high; then twice in the search, on an early (code 0) and a late
+* (code 31) trial, where the inductor may still carry current at the release
 ven ens 0 pwl(0 {vdd} {toff} {vdd} {toff+50p} 0)
 vres ress 0 {vdd}
-vcmp cmps 0 0
+vcmp cmps 0 {vdd*search}
 vc4 c4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc3 c3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc2 c2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -144,6 +143,74 @@ meas tran idd avg i(vvdd) from=30n to=40n
 meas tran idda avg i(vvdda) from=30n to=40n
 let itot = -(idd + idda)*1e6
 echo "idd_refd_high_ua = $&itot"
+if itot gt worst
+  let worst = itot
+end
+meas tran lmax max v(lx) from=8n to=30n
+meas tran lmin min v(lx) from=8n to=30n
+meas tran omax max v(out) from=8n to=30n
+meas tran omin min v(out) from=8n to=30n
+meas tran oend find v(out) at=40n
+if lmax gt lxhi
+  let lxhi = lmax
+end
+if lmin lt lxlo
+  let lxlo = lmin
+end
+if omax gt outhi
+  let outhi = omax
+end
+if omin lt outlo
+  let outlo = omin
+end
+if oend gt outend
+  let outend = oend
+end
+
+* search, early trial
+alterparam toff = 11.8n
+alterparam search = 1
+alterparam code = 0
+reset
+run
+meas tran idd avg i(vvdd) from=30n to=40n
+meas tran idda avg i(vvdda) from=30n to=40n
+let itot = -(idd + idda)*1e6
+echo "idd_search_early_ua = $&itot"
+if itot gt worst
+  let worst = itot
+end
+meas tran lmax max v(lx) from=8n to=30n
+meas tran lmin min v(lx) from=8n to=30n
+meas tran omax max v(out) from=8n to=30n
+meas tran omin min v(out) from=8n to=30n
+meas tran oend find v(out) at=40n
+if lmax gt lxhi
+  let lxhi = lmax
+end
+if lmin lt lxlo
+  let lxlo = lmin
+end
+if omax gt outhi
+  let outhi = omax
+end
+if omin lt outlo
+  let outlo = omin
+end
+if oend gt outend
+  let outend = oend
+end
+
+* search, late trial
+alterparam toff = 11.8n
+alterparam search = 1
+alterparam code = 31
+reset
+run
+meas tran idd avg i(vvdd) from=30n to=40n
+meas tran idda avg i(vvdda) from=30n to=40n
+let itot = -(idd + idda)*1e6
+echo "idd_search_late_ua = $&itot"
 if itot gt worst
   let worst = itot
 end

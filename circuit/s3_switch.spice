@@ -1,11 +1,13 @@
 .subckt s3_switch OUT LX CER ON RAILHI FW VDD VSS
 
 * INPUT BUFFER
-* 2/4 then 8/16 um: ON fans out to about 70 fF of gates
+* 2/4 then 8/18 um: ON fans out to about 70 fF of gates
+* The wide PMOS here and in xbu are 0.18 um long: both sit off across the full supply in
+* power-down, where a 0.15 um PMOS leaks 36 nA/um at ff and 85 C.
 xb1n ONX ON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb1p ONX ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb2n ONI ONX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xb2p ONI ONX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xb2p ONI ONX VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.6 as=5.2 pd=9.6 ps=19.2
 
 * MAIN SWITCH
 * 60 um: 17 Ohm with 1.5 V of boost at tt, 24 Ohm at ss and 85 C
@@ -89,7 +91,7 @@ xf4 F1 K VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=1
 xf5n BONB BON VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xf5p BONB BON VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * 16 um each: bottom plate, and through the boot capacitor T and G, moved in 25 ps
-xbu B LIFTB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.7
+xbu B LIFTB VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.6 as=3.9 pd=11.2 ps=16.8
 xbd B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.7
 * 4/8 um: bottom plate tracks OUT within 10 ps
 xtbn B BON OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

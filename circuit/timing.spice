@@ -112,7 +112,11 @@ xcmp CMPEN ENI CMPEB VDD VSS timing_nand2
 xcmpe CMPEB CMPE VDD VSS timing_inv wn=2 wp=4
 
 * S3 PULSE
-xx R REFD X VDD VSS timing_xor2
+* The pulse starts from R two stages late, which takes about 70 ps off its width and
+* puts the resonant half-cycle in the middle of the line's range.
+xrd1 R RD1 VDD VSS timing_inv
+xrd2 RD1 RD VDD VSS timing_inv
+xx RD REFD X VDD VSS timing_xor2
 xs3a X RESEN ENI S3B VDD VSS timing_nand3
 * 3/6 um: the switch input buffer takes about 10 fF
 xs3 S3B S3ON VDD VSS timing_inv wn=3 wp=6

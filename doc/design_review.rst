@@ -85,3 +85,37 @@ list (``signoff/pending``).
      - minor
      - The bank alone measures 1.00 pF; the edge budget leaves room for the rest.
      - load_pf of the handset bench
+   * - R2.1
+     - The logic has no reset tied to EN: after a burst it keeps RESEN high, and at the
+       next wake S3 pulses onto an empty C_ER with no search; a reset from raw EN
+       could drop RESEN in mid-edge.
+     - serious
+     - The timing block exports RSTN, its retimed enable, as the logic's asynchronous
+       reset, so every wake starts in the wait state.
+     - RSTN exists; the logic and a clock-bench sequence that wakes twice are open
+   * - R2.2
+     - The binding rows run on schematics while the specification asks for the drawn
+       core extracted; 30 fF of layout on the S3 gate uses the whole energy margin.
+     - serious
+     - Extract the drawn blocks in the build phase and use them in the whole-driver
+       benches.
+     - open: no block is drawn yet
+   * - R2.3
+     - CKCAL keeps the logic clocked in run mode, about 0.1 C_L Vdd^2 that no row
+       counts.
+     - serious
+     - CKCAL is gated by a latch while REF is low and stops in run mode
+       (RESEN high, CMPEN low) and in power-down.
+     - timing block; the handset bench runs in run mode with CKCAL stopped
+   * - R2.4
+     - EN falling during a mistimed search trial opens the freewheel with about 4 mA
+       in the inductor, and LX flies beyond the rails.
+     - serious
+     - The freewheel stays closed in power-down as well.
+     - powerdown bench, with entries from an early and a late search trial
+   * - R2.5
+     - With the line bias removed, starved nodes feeding ordinary gates drift to
+       mid-rail and draw more than the limit, over times no transient covers.
+     - serious
+     - The line pulls REFD, the tap and its starved nodes to a rail in power-down.
+     - powerdown bench (transient); the settled DC check is open
