@@ -21,11 +21,8 @@ xgpp GP ONI VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 p
 * BOOT CAPACITOR
 * 0.89 pF: 8x the 110 fF of the main gate, 1.6 V of boost at 1.8 V
 xcb T B sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-* 10 um each: recharge T between pulses; bodies on T, which rises above VDD
-* xmp1b opens with ON, so a bottom plate lifted before the main gate is up cannot
-* push the boot charge back into VDD through xmp1.
-xmp1b VDD ONI M1 T sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmp1 M1 G T T sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+* 10 um: recharges T between pulses; body on T, which rises above VDD
+xmp1 VDD G T T sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 * 24 um: main gate up in about 30 ps
 xmp2 G P T T sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=13.2 ps=19.7
 * 0.5 um, 0.3 long: loses to xmnon at turn-on
@@ -112,7 +109,6 @@ cwg G VSS 15f
 cwt T VSS 10f
 cwb B VSS 25f
 cwp P VSS 2f
-cwm1 M1 VSS 2f
 cwgp GP VSS 5f
 cwx X VSS 2f
 cwlx LX VSS 20f

@@ -21,8 +21,9 @@ list (``signoff/pending``).
      - A free half-cycle through 42.7 Ohm peaks at 0.80 Vdd, so the 20-80 % edge takes
        about 290 ps at tt and up to 355 ps at ss, 85 C.
      - serious
-     - In run mode the closing clamp closes from the delay-line tap, ahead of the S3
-       release; boot capacitor 8x the S3 NMOS gate.
+     - In run mode the closing clamp closes ahead of the S3 release; boot capacitor 8x
+       the S3 NMOS gate. The clamp takes REFD, not the tap, because the switch needs
+       about 300 ps from REFD to its release.
      - rise and fall rows of the clock bench at every corner; rise_ps and fall_ps of
        the handset bench
    * - DR2

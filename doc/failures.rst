@@ -40,3 +40,62 @@ The search chain (ten inverters on REFD) and the freewheel delay toggled on ever
 edge in run mode, and the timing block took 0.50 C_L Vdd^2 per cycle. Both chains are
 now frozen outside the modes that use them (0.35 C_L Vdd^2); the rest is still far
 above the budget of 0.06 for the timing, the REF gate and the delay line.
+
+Delay line too slow at code 0
+-----------------------------
+
+The first line, a chain of six inversions, took 396 ps at code 0 (486 ps at ss, 85 C),
+and the switch pulse it timed was already past the current zero at code 0. The line
+was rebuilt as two starved stages in parallel, one for each edge of IN, with static
+output gates: 272 ps at code 0 and 630 ps at code 31 at tt. The timing block also
+starts the pulse from REF two stages late, which takes about 70 ps off its width. At
+tt the best clock shape now comes at code 2, so the range below the optimum is still
+short. The rise and fall delays of the new line differ by up to 23 ps at tt.
+
+REF toggling inside in power-down
+---------------------------------
+
+The REF input was an inverter ahead of the enable gate, so it went on switching in
+power-down and drew 7.6 uA at tt. The first gate on REF is now a NAND with the
+internal enable.
+
+PMOS leakage at the fast corner
+-------------------------------
+
+A 0.15 um long pfet_01v8 leaks about 36 nA per um at ff, 1.89 V and 85 C, against
+0.13 nA per um at 0.18 um. S1, the bottom-plate lift device and the switch's input
+buffer sit off across the whole supply in power-down, and the driver drew 6.5 uA at
+ff_hot. Those three are now 0.18 um long, with their widths raised by the same ratio
+(4.3 uA at ff_hot from the power-down bench).
+
+Boot charge pushed back into VDD
+--------------------------------
+
+On a falling edge the bottom plate is lifted to VDD. When the lift comes before the
+main gate has risen, xmp1 (gate on G) is still on and returns part of the boot charge
+to VDD, which shows as a 7 mA spike on VDD at each falling edge of REF. A series
+device opened by ON was tried in the recharge path: it raised the energy from 2.57 to
+2.76 C_L Vdd^2 at tt and doubled the C_ER error, so it was taken out. The spike and
+its cause stay open.
+
+Bench data drifting against the clock
+-------------------------------------
+
+The slicers' data pattern repeated every 30.85 ns, not a whole number of clock
+periods, so in the 196 ns clock bench its transitions walked into the clock edges
+and two decisions per slicer were lost at tt. The pattern now repeats every 32 ns.
+
+Wake figure passing without a wake
+----------------------------------
+
+When no phase met the clock rows, the measurement gave the record's length plus one
+period as wake_ns, 198 ns, which met the 200 ns limit. A driver that never settles
+now reads the record's length plus 1 us.
+
+Clamp polarity slip not caught by the function rows
+---------------------------------------------------
+
+A planted fault that feeds the S1 output stage from the wrong pre-driver stage left
+the clock between 0.68 and 0.80 Vdd, and the sixteen slicers still decided every bit
+correctly, so function_typical does not catch it. It stays as a listed miss; the
+clock-shape rows, not the function rows, are the ones that see such a slip.

@@ -31,7 +31,45 @@ calibration logic, the Python model and the layout are not built yet.
 Every figure below is from the schematic (no layout exists yet), from the run named
 beside it. The sign-off tool prints the full table of every row at every corner.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function_typical: slicer errors, handset bench, code 2 | 0 | 0 | | | | met |
+| function: slicer errors after the wake | 0 | 0 | 0 | 0 | 0 | met |
+| flat_top, x Vdd | at least 0.95 | 0.975 | 0.773 | 0.831 | 0.987 | open |
+| flat_bottom, x Vdd | at most 0.05 | 0.001 | 0.110 | 0.121 | 0.001 | open |
+| rise, ps | at most 250 | 279 | 346 | 365 | 220 | open |
+| fall, ps | at most 250 | 172 | 441 | 323 | 146 | open |
+| energy, C_L Vdd^2 | at most 0.85 | 2.61 | 2.58 | 2.66 | 2.78 | open |
+| power, mW | at most 3.2 | 4.23 | | | | open |
+| powerdown, uA | at most 5 | 0.31 | 0.22 | 0.35 | 4.76 | met |
+| wake, ns | at most 200 | none | none | none | 150 | open |
+| reservoir, % | at most 2 | 1.9 | 3.2 | 6.1 | 1.0 | open |
+| offset sigma, 30 samples, mV | at most 8 | 9.9 | | | | open |
+| tapered inverter, same load, C_L Vdd^2 | | 1.18 | | | | reference |
+
+The clock, handset and powerdown figures come from `signoff sim signoff/sadrim.toml clock
+handset powerdown --corner tt,ss_cold,ss_hot,ff_hot` on the schematics, the offset and
+inverter figures from `signoff run signoff/sadrim.toml`, also on the schematics. The
+clock bench wakes with C_ER empty and runs a fixed mode sequence in place of the
+calibration logic, so its wake figure is not yet the row's. "None" means no clock
+phase met the clock rows, so no wake was found. The model, logic and flow rows have
+no bench yet.
+
+At typical the handset bench also gives a C_ER error of 1.2 %, 1.00 pF at the
+slicers, 2.4 V as the largest voltage across two terminals of an S3 block device,
+and a CKCAL that stands still in run mode (42 mV of coupled ripple). Energy hardly
+moves with the code (2.5 to 2.7 C_L Vdd^2 from code 0 to 16, `make sweep`), because
+the fixed cost of the switch drivers, the clamp gates and the timing logic dominates.
+The driver therefore takes about twice the energy of the tapered inverter: the
+resonant path works, but its drivers do not yet pay for it.
+
+![Clock at the slicers, handset bench at tt](doc/handset_tt.png)
+
+![Energy and edges against the code, handset bench at tt](doc/energy_code_tt.png)
+
+Every feedback amplifier's stability and every self-biased block's start-up would be
+shown here; this cut has neither (the follower is open-loop and the line's bias is
+set by a resistor).
 
 The specification's limits are in `signoff/sadrim.limits.toml`. Each row that is
 not met, and each part not built, stands in `signoff/pending` with its reason.
