@@ -66,7 +66,7 @@ A 0.15 um long pfet_01v8 leaks about 36 nA per um at ff, 1.89 V and 85 C, agains
 0.13 nA per um at 0.18 um. S1, the bottom-plate lift device and the switch's input
 buffer sit off across the whole supply in power-down, and the driver drew 6.5 uA at
 ff_hot. Those three are now 0.18 um long, with their widths raised by the same ratio
-(4.3 uA at ff_hot from the power-down bench).
+(4.4 to 4.8 uA at ff_hot over the five entries of the powerdown bench).
 
 Boot charge pushed back into VDD
 --------------------------------

@@ -47,9 +47,9 @@ beside it. The sign-off tool prints the full table of every row at every corner.
 | offset sigma, 30 samples, mV | at most 8 | 9.9 | | | | open |
 | tapered inverter, same load, C_L Vdd^2 | | 1.18 | | | | reference |
 
-The clock, handset and powerdown figures come from `signoff sim signoff/sadrim.toml clock
-handset powerdown --corner tt,ss_cold,ss_hot,ff_hot` on the schematics, the offset and
-inverter figures from `signoff run signoff/sadrim.toml`, also on the schematics. The
+Every figure comes from `signoff run signoff/sadrim.toml` as CI runs it (`make check`),
+on the schematics; the handset figures at typical are from the same bench run alone
+(`make handset`). The
 clock bench wakes with C_ER empty and runs a fixed mode sequence in place of the
 calibration logic, so its wake figure is not yet the row's. "None" means no clock
 phase met the clock rows, so no wake was found. The model, logic and flow rows have
