@@ -15,6 +15,9 @@ sadrim power-down bench: entry at three phases of REF, then idle with REF runnin
 .param vdd=1.8 code=2 toff=9.5n search=0
 .options num_threads=1
 
+* The entry figures are taken from the fall of EN, so the ring of the run-mode cycles
+* before it does not count as entry.
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
@@ -83,10 +86,10 @@ echo "idd_ref_low_ua = $&itot"
 if itot gt worst
   let worst = itot
 end
-meas tran lmax max v(lx) from=8n to=30n
-meas tran lmin min v(lx) from=8n to=30n
-meas tran omax max v(out) from=8n to=30n
-meas tran omin min v(out) from=8n to=30n
+meas tran lmax max v(lx) from=9.5n to=30n
+meas tran lmin min v(lx) from=9.5n to=30n
+meas tran omax max v(out) from=9.5n to=30n
+meas tran omin min v(out) from=9.5n to=30n
 meas tran oend find v(out) at=40n
 if lmax gt lxhi
   let lxhi = lmax
@@ -115,10 +118,10 @@ echo "idd_in_pulse_ua = $&itot"
 if itot gt worst
   let worst = itot
 end
-meas tran lmax max v(lx) from=8n to=30n
-meas tran lmin min v(lx) from=8n to=30n
-meas tran omax max v(out) from=8n to=30n
-meas tran omin min v(out) from=8n to=30n
+meas tran lmax max v(lx) from=11.2n to=30n
+meas tran lmin min v(lx) from=11.2n to=30n
+meas tran omax max v(out) from=11.2n to=30n
+meas tran omin min v(out) from=11.2n to=30n
 meas tran oend find v(out) at=40n
 if lmax gt lxhi
   let lxhi = lmax
@@ -147,10 +150,10 @@ echo "idd_refd_high_ua = $&itot"
 if itot gt worst
   let worst = itot
 end
-meas tran lmax max v(lx) from=8n to=30n
-meas tran lmin min v(lx) from=8n to=30n
-meas tran omax max v(out) from=8n to=30n
-meas tran omin min v(out) from=8n to=30n
+meas tran lmax max v(lx) from=11.8n to=30n
+meas tran lmin min v(lx) from=11.8n to=30n
+meas tran omax max v(out) from=11.8n to=30n
+meas tran omin min v(out) from=11.8n to=30n
 meas tran oend find v(out) at=40n
 if lmax gt lxhi
   let lxhi = lmax
@@ -181,10 +184,10 @@ echo "idd_search_early_ua = $&itot"
 if itot gt worst
   let worst = itot
 end
-meas tran lmax max v(lx) from=8n to=30n
-meas tran lmin min v(lx) from=8n to=30n
-meas tran omax max v(out) from=8n to=30n
-meas tran omin min v(out) from=8n to=30n
+meas tran lmax max v(lx) from=11.8n to=30n
+meas tran lmin min v(lx) from=11.8n to=30n
+meas tran omax max v(out) from=11.8n to=30n
+meas tran omin min v(out) from=11.8n to=30n
 meas tran oend find v(out) at=40n
 if lmax gt lxhi
   let lxhi = lmax
@@ -215,10 +218,10 @@ echo "idd_search_late_ua = $&itot"
 if itot gt worst
   let worst = itot
 end
-meas tran lmax max v(lx) from=8n to=30n
-meas tran lmin min v(lx) from=8n to=30n
-meas tran omax max v(out) from=8n to=30n
-meas tran omin min v(out) from=8n to=30n
+meas tran lmax max v(lx) from=11.8n to=30n
+meas tran lmin min v(lx) from=11.8n to=30n
+meas tran omax max v(out) from=11.8n to=30n
+meas tran omin min v(out) from=11.8n to=30n
 meas tran oend find v(out) at=40n
 if lmax gt lxhi
   let lxhi = lmax

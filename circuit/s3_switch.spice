@@ -90,7 +90,8 @@ xf3 BON ONX F1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps
 xf4 F1 K VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xf5n BONB BON VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xf5p BONB BON VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* 16 um each: bottom plate, and through the boot capacitor T and G, moved in 25 ps
+* 16 um (xbd) and 18 um at 0.18 um (xbu): bottom plate, and through the boot capacitor
+* T and G, moved in about 25 ps
 xbu B LIFTB VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.6 as=3.9 pd=11.2 ps=16.8
 xbd B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.7
 * 4/8 um: bottom plate tracks OUT within 10 ps

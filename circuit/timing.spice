@@ -112,8 +112,8 @@ xcmp CMPEN ENI CMPEB VDD VSS timing_nand2
 xcmpe CMPEB CMPE VDD VSS timing_inv wn=2 wp=4
 
 * S3 PULSE
-* The pulse starts from R two stages late, which takes about 70 ps off its width and
-* puts the resonant half-cycle in the middle of the line's range.
+* The pulse starts from R two stages late, which takes about 70 ps off its width, so
+* the resonant half-cycle falls inside the line's range (code 2 at tt).
 xrd1 R RD1 VDD VSS timing_inv
 xrd2 RD1 RD VDD VSS timing_inv
 xx RD REFD X VDD VSS timing_xor2

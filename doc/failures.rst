@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are
-from schematic simulation at tt unless a corner is named.
+Each entry is a failure met while designing, with its cause and the fix. Every figure
+is from schematic simulation at tt unless a corner is named. Whole-driver figures come
+from the handset, clock or powerdown bench (standalone ngspice or ``signoff sim``),
+line delays from the delay-line block bench, and the per-block energy split from a
+development copy of the handset bench that gave each block its own supply.
 
 Boot capacitor not recharged
 ----------------------------
@@ -44,7 +47,7 @@ above the budget of 0.06 for the timing, the REF gate and the delay line.
 Delay line too slow at code 0
 -----------------------------
 
-The first line, a chain of six inversions, took 396 ps at code 0 (486 ps at ss, 85 C),
+The first line, a chain of six inversions, took 396 ps at code 0 (486 ps at ss, 85 C) on the delay-line block bench,
 and the switch pulse it timed was already past the current zero at code 0. The line
 was rebuilt as two starved stages in parallel, one for each edge of IN, with static
 output gates: 272 ps at code 0 and 630 ps at code 31 at tt. The timing block also

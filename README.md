@@ -56,7 +56,7 @@ phase met the clock rows, so no wake was found. The model, logic and flow rows h
 no bench yet.
 
 At typical the handset bench also gives a C_ER error of 1.2 %, 1.00 pF at the
-slicers, 2.4 V as the largest voltage across two terminals of an S3 block device,
+slicers, 2.4 V as the largest voltage across the gate, drain and source pairs of the S3 block devices that the bench checks,
 and a CKCAL that stands still in run mode (42 mV of coupled ripple). Energy hardly
 moves with the code (2.5 to 2.7 C_L Vdd^2 from code 0 to 16, `make sweep`), because
 the fixed cost of the switch drivers, the clamp gates and the timing logic dominates.
