@@ -2,11 +2,19 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
-.PHONY: build check test signoff pending handset sweep clean
+.PHONY: build split check test signoff pending handset sweep clean
 
 # BUILD
+CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
+CELL_FILES := $(CELLS:%=circuit/%.spice)
+
 build:
 	$(PYTHON) tools/check_netlists.py circuit/*.spice bench/load/*.spice
+	$(PYTHON) tools/split_supplies.py circuit/sadrim.spice $(CELL_FILES) --out bench/sadrim_split.spice --check
+
+# regenerates the energy bench's top after a change of circuit/sadrim.spice or a block's ports
+split:
+	$(PYTHON) tools/split_supplies.py circuit/sadrim.spice $(CELL_FILES) --out bench/sadrim_split.spice
 
 # TESTS AND SIGN-OFF
 check: test signoff pending

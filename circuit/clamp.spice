@@ -1,9 +1,9 @@
-.subckt clamp OUT S1ON S2ON VDD VSS
+.subckt clamp OUT S1ON S2ON VDD VDDS VSS
 
 * S1, PMOS TO VDD
 * 54 um: about 40 Ohm at the top by hand estimate (2.5x the NMOS 760 Ohm um, 0.18 um long)
 * 0.18 um long: at 0.15 um a PMOS leaks 36 nA/um at ff and 85 C, and S1 is off in power-down
-xs1 OUT G1 VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=0.18 nf=9 ad=7 as=8.7 pd=26.3 ps=32.9
+xs1 OUT G1 VDDS VDDS sky130_fd_pr__pfet_01v8 w=54 l=0.18 nf=9 ad=7 as=8.7 pd=26.3 ps=32.9
 * three stages taper 1, 3, 9 to the 120 fF gate
 xa1n A1 S1ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xa1p A1 S1ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
