@@ -58,6 +58,8 @@ def split(top_path, cell_paths, name):
         if not fields or not fields[0].lower().startswith("x"):
             out.append(line)
             continue
+        params = [f for f in fields if "=" in f]
+        fields = [f for f in fields if "=" not in f]
         cell = fields[-1]
         if cell not in ports:
             raise SplitError(f"instance {fields[0]} of {cell}: no such subcircuit in the cell files")
@@ -72,7 +74,7 @@ def split(top_path, cell_paths, name):
                 nodes[k] = f"{pin.upper()}_{block}"
                 if nodes[k] not in supplies:
                     supplies.append(nodes[k])
-        out.append(" ".join([fields[0]] + nodes + [cell]))
+        out.append(" ".join([fields[0]] + nodes + [cell] + params))
     signals = [p for p in top_ports if p not in rails]
     text = HEADER.format(top=Path(top_path).as_posix())
     text += " ".join([".subckt", name] + signals + supplies) + "\n"
