@@ -54,12 +54,12 @@ xdut 0 en ref code4 code3 code2 code1 code0 resen cmpen ckcal dec rstn out lx ce
 ll lx lxa 20n
 rl lxa cer 18.7
 vload out clk 0
-* data: a fixed 16-bit pattern, changed near the middle of the low phase of the clock
-* at the slicers, 50 Ohm each side
-vdp dps 0 pwl(0 {vdd/2+0.05} 2.8n {vdd/2+0.05} 2.85n {vdd/2-0.05} 4.8n {vdd/2-0.05} 4.85n {vdd/2+0.05}
-+ 8.8n {vdd/2+0.05} 8.85n {vdd/2-0.05} 12.8n {vdd/2-0.05} 12.85n {vdd/2+0.05} 14.8n {vdd/2+0.05} 14.85n {vdd/2-0.05}
-+ 16.8n {vdd/2-0.05} 16.85n {vdd/2+0.05} 22.8n {vdd/2+0.05} 22.85n {vdd/2-0.05} 24.8n {vdd/2-0.05} 24.85n {vdd/2+0.05}
-+ 26.8n {vdd/2+0.05} 26.85n {vdd/2-0.05} 30.8n {vdd/2-0.05} 30.85n {vdd/2+0.05} 32n {vdd/2+0.05}) r=0 td=0.55n
+* data: a fixed 16-bit pattern of +-5 mV, changed near the middle of the low phase of
+* the clock at the slicers, 50 Ohm each side
+vdp dps 0 pwl(0 {vdd/2+0.005} 2.8n {vdd/2+0.005} 2.85n {vdd/2-0.005} 4.8n {vdd/2-0.005} 4.85n {vdd/2+0.005}
++ 8.8n {vdd/2+0.005} 8.85n {vdd/2-0.005} 12.8n {vdd/2-0.005} 12.85n {vdd/2+0.005} 14.8n {vdd/2+0.005} 14.85n {vdd/2-0.005}
++ 16.8n {vdd/2-0.005} 16.85n {vdd/2+0.005} 22.8n {vdd/2+0.005} 22.85n {vdd/2-0.005} 24.8n {vdd/2-0.005} 24.85n {vdd/2+0.005}
++ 26.8n {vdd/2+0.005} 26.85n {vdd/2-0.005} 30.8n {vdd/2-0.005} 30.85n {vdd/2+0.005} 32n {vdd/2+0.005}) r=0 td=0.55n
 vdn dns 0 {vdd/2}
 rdp dps dp 50
 rdn dns dn 50

@@ -47,12 +47,12 @@ xdut vdd vdda 0 en ref code4 code3 code2 code1 code0 resen cmpen ckcal dec rstn 
 ll lx lxa 20n
 rl lxa cer 18.7
 vload out clk 0
-* data: a fixed 16-bit pattern, changed near the middle of the low phase of the clock
-* at the slicers, 50 Ohm each side
-vdp dps 0 pwl(0 {vdd/2+0.05} 2.8n {vdd/2+0.05} 2.85n {vdd/2-0.05} 4.8n {vdd/2-0.05} 4.85n {vdd/2+0.05}
-+ 8.8n {vdd/2+0.05} 8.85n {vdd/2-0.05} 12.8n {vdd/2-0.05} 12.85n {vdd/2+0.05} 14.8n {vdd/2+0.05} 14.85n {vdd/2-0.05}
-+ 16.8n {vdd/2-0.05} 16.85n {vdd/2+0.05} 22.8n {vdd/2+0.05} 22.85n {vdd/2-0.05} 24.8n {vdd/2-0.05} 24.85n {vdd/2+0.05}
-+ 26.8n {vdd/2+0.05} 26.85n {vdd/2-0.05} 30.8n {vdd/2-0.05} 30.85n {vdd/2+0.05} 32n {vdd/2+0.05}) r=0 td=0.55n
+* data: a fixed 16-bit pattern of +-5 mV, changed near the middle of the low phase of
+* the clock at the slicers, 50 Ohm each side
+vdp dps 0 pwl(0 {vdd/2+0.005} 2.8n {vdd/2+0.005} 2.85n {vdd/2-0.005} 4.8n {vdd/2-0.005} 4.85n {vdd/2+0.005}
++ 8.8n {vdd/2+0.005} 8.85n {vdd/2-0.005} 12.8n {vdd/2-0.005} 12.85n {vdd/2+0.005} 14.8n {vdd/2+0.005} 14.85n {vdd/2-0.005}
++ 16.8n {vdd/2-0.005} 16.85n {vdd/2+0.005} 22.8n {vdd/2+0.005} 22.85n {vdd/2-0.005} 24.8n {vdd/2-0.005} 24.85n {vdd/2+0.005}
++ 26.8n {vdd/2+0.005} 26.85n {vdd/2-0.005} 30.8n {vdd/2-0.005} 30.85n {vdd/2+0.005} 32n {vdd/2+0.005}) r=0 td=0.55n
 vdn dns 0 {vdd/2}
 rdp dps dp 50
 rdn dns dn 50
@@ -126,6 +126,56 @@ echo "lx_min_v = $&lxlo"
 let ckswing = vecmax(v(ckcal)) - vecmin(v(ckcal))
 echo "ckcal_swing_v = $&ckswing"
 
+* LOWEST PRECHARGED NODE OF EACH SLICER
+let pa = (v(xbank.xs0.sp) + v(xbank.xs0.sn) - abs(v(xbank.xs0.sp) - v(xbank.xs0.sn)))/2
+let pb = (v(xbank.xs0.xp) + v(xbank.xs0.xn) - abs(v(xbank.xs0.xp) - v(xbank.xs0.xn)))/2
+let pre0 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs1.sp) + v(xbank.xs1.sn) - abs(v(xbank.xs1.sp) - v(xbank.xs1.sn)))/2
+let pb = (v(xbank.xs1.xp) + v(xbank.xs1.xn) - abs(v(xbank.xs1.xp) - v(xbank.xs1.xn)))/2
+let pre1 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs2.sp) + v(xbank.xs2.sn) - abs(v(xbank.xs2.sp) - v(xbank.xs2.sn)))/2
+let pb = (v(xbank.xs2.xp) + v(xbank.xs2.xn) - abs(v(xbank.xs2.xp) - v(xbank.xs2.xn)))/2
+let pre2 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs3.sp) + v(xbank.xs3.sn) - abs(v(xbank.xs3.sp) - v(xbank.xs3.sn)))/2
+let pb = (v(xbank.xs3.xp) + v(xbank.xs3.xn) - abs(v(xbank.xs3.xp) - v(xbank.xs3.xn)))/2
+let pre3 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs4.sp) + v(xbank.xs4.sn) - abs(v(xbank.xs4.sp) - v(xbank.xs4.sn)))/2
+let pb = (v(xbank.xs4.xp) + v(xbank.xs4.xn) - abs(v(xbank.xs4.xp) - v(xbank.xs4.xn)))/2
+let pre4 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs5.sp) + v(xbank.xs5.sn) - abs(v(xbank.xs5.sp) - v(xbank.xs5.sn)))/2
+let pb = (v(xbank.xs5.xp) + v(xbank.xs5.xn) - abs(v(xbank.xs5.xp) - v(xbank.xs5.xn)))/2
+let pre5 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs6.sp) + v(xbank.xs6.sn) - abs(v(xbank.xs6.sp) - v(xbank.xs6.sn)))/2
+let pb = (v(xbank.xs6.xp) + v(xbank.xs6.xn) - abs(v(xbank.xs6.xp) - v(xbank.xs6.xn)))/2
+let pre6 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs7.sp) + v(xbank.xs7.sn) - abs(v(xbank.xs7.sp) - v(xbank.xs7.sn)))/2
+let pb = (v(xbank.xs7.xp) + v(xbank.xs7.xn) - abs(v(xbank.xs7.xp) - v(xbank.xs7.xn)))/2
+let pre7 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs8.sp) + v(xbank.xs8.sn) - abs(v(xbank.xs8.sp) - v(xbank.xs8.sn)))/2
+let pb = (v(xbank.xs8.xp) + v(xbank.xs8.xn) - abs(v(xbank.xs8.xp) - v(xbank.xs8.xn)))/2
+let pre8 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs9.sp) + v(xbank.xs9.sn) - abs(v(xbank.xs9.sp) - v(xbank.xs9.sn)))/2
+let pb = (v(xbank.xs9.xp) + v(xbank.xs9.xn) - abs(v(xbank.xs9.xp) - v(xbank.xs9.xn)))/2
+let pre9 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs10.sp) + v(xbank.xs10.sn) - abs(v(xbank.xs10.sp) - v(xbank.xs10.sn)))/2
+let pb = (v(xbank.xs10.xp) + v(xbank.xs10.xn) - abs(v(xbank.xs10.xp) - v(xbank.xs10.xn)))/2
+let pre10 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs11.sp) + v(xbank.xs11.sn) - abs(v(xbank.xs11.sp) - v(xbank.xs11.sn)))/2
+let pb = (v(xbank.xs11.xp) + v(xbank.xs11.xn) - abs(v(xbank.xs11.xp) - v(xbank.xs11.xn)))/2
+let pre11 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs12.sp) + v(xbank.xs12.sn) - abs(v(xbank.xs12.sp) - v(xbank.xs12.sn)))/2
+let pb = (v(xbank.xs12.xp) + v(xbank.xs12.xn) - abs(v(xbank.xs12.xp) - v(xbank.xs12.xn)))/2
+let pre12 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs13.sp) + v(xbank.xs13.sn) - abs(v(xbank.xs13.sp) - v(xbank.xs13.sn)))/2
+let pb = (v(xbank.xs13.xp) + v(xbank.xs13.xn) - abs(v(xbank.xs13.xp) - v(xbank.xs13.xn)))/2
+let pre13 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs14.sp) + v(xbank.xs14.sn) - abs(v(xbank.xs14.sp) - v(xbank.xs14.sn)))/2
+let pb = (v(xbank.xs14.xp) + v(xbank.xs14.xn) - abs(v(xbank.xs14.xp) - v(xbank.xs14.xn)))/2
+let pre14 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs15.sp) + v(xbank.xs15.sn) - abs(v(xbank.xs15.sp) - v(xbank.xs15.sn)))/2
+let pb = (v(xbank.xs15.xp) + v(xbank.xs15.xn) - abs(v(xbank.xs15.xp) - v(xbank.xs15.xn)))/2
+let pre15 = (pa + pb - abs(pa - pb))/2
+
 * WAVES FOR THE CLOCK MEASUREMENT
 let ck0 = v(xbank.ck0)
 let ck1 = v(xbank.ck1)
@@ -149,6 +199,6 @@ let ivdda = -i(vvdda)
 let vdd_node = v(vdd)
 let vdda_node = v(vdda)
 let iload = i(vload)
-wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 d ivdd ivdda vdd_node vdda_node cer out lx iload
+wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node cer out lx iload
 .endc
 .end

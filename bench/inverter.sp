@@ -46,8 +46,8 @@ rref ref_source ref 50
 * SLICER DATA
 * The pattern is a segment of PRBS-7 and changes in the middle of the clock's low phase.
 vcommon common 0 {vdd/2}
-vdp dp_source common pwl(0 25m 2.2n 25m 2.25n -25m 4.2n -25m 4.25n 25m 6.2n 25m 6.25n -25m 12.2n -25m 12.25n 25m 20.2n 25m 20.25n -25m)
-vdn dn_source common pwl(0 -25m 2.2n -25m 2.25n 25m 4.2n 25m 4.25n -25m 6.2n -25m 6.25n 25m 12.2n 25m 12.25n -25m 20.2n -25m 20.25n 25m)
+vdp dp_source common pwl(0 5m 2.2n 5m 2.25n -5m 4.2n -5m 4.25n 5m 6.2n 5m 6.25n -5m 12.2n -5m 12.25n 5m 20.2n 5m 20.25n -5m)
+vdn dn_source common pwl(0 -5m 2.2n -5m 2.25n 5m 4.2n 5m 4.25n -5m 6.2n -5m 6.25n 5m 12.2n 5m 12.25n -5m 20.2n -5m 20.25n 5m)
 rdp dp_source dp 50
 rdn dn_source dn 50
 
@@ -125,6 +125,55 @@ let iload = i(vload)
 
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 d ivdd ivdda vdd_node vdda_node out iload
+* LOWEST PRECHARGED NODE OF EACH SLICER
+let pa = (v(xbank.xs0.sp) + v(xbank.xs0.sn) - abs(v(xbank.xs0.sp) - v(xbank.xs0.sn)))/2
+let pb = (v(xbank.xs0.xp) + v(xbank.xs0.xn) - abs(v(xbank.xs0.xp) - v(xbank.xs0.xn)))/2
+let pre0 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs1.sp) + v(xbank.xs1.sn) - abs(v(xbank.xs1.sp) - v(xbank.xs1.sn)))/2
+let pb = (v(xbank.xs1.xp) + v(xbank.xs1.xn) - abs(v(xbank.xs1.xp) - v(xbank.xs1.xn)))/2
+let pre1 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs2.sp) + v(xbank.xs2.sn) - abs(v(xbank.xs2.sp) - v(xbank.xs2.sn)))/2
+let pb = (v(xbank.xs2.xp) + v(xbank.xs2.xn) - abs(v(xbank.xs2.xp) - v(xbank.xs2.xn)))/2
+let pre2 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs3.sp) + v(xbank.xs3.sn) - abs(v(xbank.xs3.sp) - v(xbank.xs3.sn)))/2
+let pb = (v(xbank.xs3.xp) + v(xbank.xs3.xn) - abs(v(xbank.xs3.xp) - v(xbank.xs3.xn)))/2
+let pre3 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs4.sp) + v(xbank.xs4.sn) - abs(v(xbank.xs4.sp) - v(xbank.xs4.sn)))/2
+let pb = (v(xbank.xs4.xp) + v(xbank.xs4.xn) - abs(v(xbank.xs4.xp) - v(xbank.xs4.xn)))/2
+let pre4 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs5.sp) + v(xbank.xs5.sn) - abs(v(xbank.xs5.sp) - v(xbank.xs5.sn)))/2
+let pb = (v(xbank.xs5.xp) + v(xbank.xs5.xn) - abs(v(xbank.xs5.xp) - v(xbank.xs5.xn)))/2
+let pre5 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs6.sp) + v(xbank.xs6.sn) - abs(v(xbank.xs6.sp) - v(xbank.xs6.sn)))/2
+let pb = (v(xbank.xs6.xp) + v(xbank.xs6.xn) - abs(v(xbank.xs6.xp) - v(xbank.xs6.xn)))/2
+let pre6 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs7.sp) + v(xbank.xs7.sn) - abs(v(xbank.xs7.sp) - v(xbank.xs7.sn)))/2
+let pb = (v(xbank.xs7.xp) + v(xbank.xs7.xn) - abs(v(xbank.xs7.xp) - v(xbank.xs7.xn)))/2
+let pre7 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs8.sp) + v(xbank.xs8.sn) - abs(v(xbank.xs8.sp) - v(xbank.xs8.sn)))/2
+let pb = (v(xbank.xs8.xp) + v(xbank.xs8.xn) - abs(v(xbank.xs8.xp) - v(xbank.xs8.xn)))/2
+let pre8 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs9.sp) + v(xbank.xs9.sn) - abs(v(xbank.xs9.sp) - v(xbank.xs9.sn)))/2
+let pb = (v(xbank.xs9.xp) + v(xbank.xs9.xn) - abs(v(xbank.xs9.xp) - v(xbank.xs9.xn)))/2
+let pre9 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs10.sp) + v(xbank.xs10.sn) - abs(v(xbank.xs10.sp) - v(xbank.xs10.sn)))/2
+let pb = (v(xbank.xs10.xp) + v(xbank.xs10.xn) - abs(v(xbank.xs10.xp) - v(xbank.xs10.xn)))/2
+let pre10 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs11.sp) + v(xbank.xs11.sn) - abs(v(xbank.xs11.sp) - v(xbank.xs11.sn)))/2
+let pb = (v(xbank.xs11.xp) + v(xbank.xs11.xn) - abs(v(xbank.xs11.xp) - v(xbank.xs11.xn)))/2
+let pre11 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs12.sp) + v(xbank.xs12.sn) - abs(v(xbank.xs12.sp) - v(xbank.xs12.sn)))/2
+let pb = (v(xbank.xs12.xp) + v(xbank.xs12.xn) - abs(v(xbank.xs12.xp) - v(xbank.xs12.xn)))/2
+let pre12 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs13.sp) + v(xbank.xs13.sn) - abs(v(xbank.xs13.sp) - v(xbank.xs13.sn)))/2
+let pb = (v(xbank.xs13.xp) + v(xbank.xs13.xn) - abs(v(xbank.xs13.xp) - v(xbank.xs13.xn)))/2
+let pre13 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs14.sp) + v(xbank.xs14.sn) - abs(v(xbank.xs14.sp) - v(xbank.xs14.sn)))/2
+let pb = (v(xbank.xs14.xp) + v(xbank.xs14.xn) - abs(v(xbank.xs14.xp) - v(xbank.xs14.xn)))/2
+let pre14 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs15.sp) + v(xbank.xs15.sn) - abs(v(xbank.xs15.sp) - v(xbank.xs15.sn)))/2
+let pb = (v(xbank.xs15.xp) + v(xbank.xs15.xn) - abs(v(xbank.xs15.xp) - v(xbank.xs15.xn)))/2
+let pre15 = (pa + pb - abs(pa - pb))/2
+wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node out iload
 .endc
 .end

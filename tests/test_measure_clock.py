@@ -71,12 +71,18 @@ def decisions(time, clock, data_values, flip=(), latency=150e-12):
     return np.interp(time, points, levels)
 
 
+def precharge(time, clock, level=VDD):
+    """Lowest precharged node of a slicer: pulled to level while its clock is low, discharged while high."""
+    return np.where(clock < VDD / 2, level, 0.0) * np.clip(1.5 - clock / VDD, 0, 1)
+
+
 def bench(time=None):
     time = times() if time is None else time
     wave = {"time": time, "d": data(time)}
     for k in range(16):
         wave[f"ck{k}"] = trapezoid(time, DELAY + k * SKEW)
         wave[f"q{k}"] = decisions(time, wave[f"ck{k}"], wave["d"])
+        wave[f"pre{k}"] = precharge(time, wave[f"ck{k}"])
     wave["ivdd"] = np.full_like(time, 1e-3)
     wave["ivdda"] = np.zeros_like(time)
     wave["vdd_node"] = np.full_like(time, VDD)
@@ -274,12 +280,36 @@ def test_inverted_decisions_all_wrong(tmp_path):
     assert run(tmp_path, wave)["slicer_errors"] == 16 * CYCLES
 
 
+def test_phase_short_of_precharge_is_an_error(tmp_path):
+    wave = bench()
+    time = wave["time"]
+    # a clock whose low phases end at 0.35 Vdd leaves the slicer at 0.85 of its supply
+    wave["pre7"] = precharge(time, wave["ck7"], 0.85 * VDD)
+    wave["pre9"] = precharge(time, wave["ck9"], 0.95 * VDD)
+    assert run(tmp_path, wave)["slicer_errors"] == CYCLES
+
+
+def test_one_low_phase_short_of_precharge(tmp_path):
+    wave = bench()
+    time = wave["time"]
+    # the low phase before the rising edge of cycle 4 only
+    short = (time > rise_instant(3) + 500e-12) & (time < rise_instant(4) + 100e-12)
+    wave["pre2"] = np.where(short, np.minimum(wave["pre2"], 0.8 * VDD), wave["pre2"])
+    assert run(tmp_path, wave)["slicer_errors"] == 1
+
+
+def test_missing_precharge_column_fails(tmp_path):
+    wave = bench()
+    del wave["pre11"]
+    fails(tmp_path, wave)
+
+
 def test_missing_phases_count_as_errors():
     wave = bench()
     time = wave["time"]
     window = measure_clock.Window(time, START, STOP, PERIOD)
     clock = np.where((time > 9e-9) & (time < 14e-9), 0.0, wave["ck4"])
-    assert measure_clock.decision_errors(time, clock, wave["q4"], wave["d"], VDD, window) == 2
+    assert measure_clock.decision_errors(time, clock, wave["q4"], wave["d"], VDD, window, wave["pre4"]) == 2
 
 
 def test_silent_slicer_and_silent_bank():
@@ -287,7 +317,7 @@ def test_silent_slicer_and_silent_bank():
     time = wave["time"]
     window = measure_clock.Window(time, START, STOP, PERIOD)
     silent = np.zeros_like(time)
-    assert measure_clock.decision_errors(time, silent, wave["q0"], wave["d"], VDD, window) == CYCLES
+    assert measure_clock.decision_errors(time, silent, wave["q0"], wave["d"], VDD, window, wave["pre0"]) == CYCLES
     for k in range(16):
         wave[f"ck{k}"] = silent
     assert measure_clock.slicer_errors(wave, VDD, window) == 16 * CYCLES

@@ -8,6 +8,8 @@ import numpy as np
 SLICERS = 16
 FLAT_WINDOW = 400e-12
 RESERVOIR_CYCLES = 8
+# lowest of a slicer's precharged nodes must reach this share of its supply in each low phase
+PRECHARGE = 0.9
 
 # hysteresis of the clock edge detector, fraction of vdd
 ARM_LOW = 0.4
@@ -79,6 +81,10 @@ def clock_names():
 
 def decision_names():
     return [f"q{k}" for k in range(SLICERS)]
+
+
+def precharge_names():
+    return [f"pre{k}" for k in range(SLICERS)]
 
 
 # WINDOW
@@ -206,8 +212,10 @@ def low_phases(time, value, vdd):
 # SLICER DECISIONS
 
 # The decision is read a quarter period after the falling edge, or at the next rising
-# edge if that comes first. Missing and extra phases count as errors.
-def decision_errors(time, clock, decision, data, vdd, window):
+# edge if that comes first. Missing and extra phases count as errors, and so does a phase
+# whose low phase before it left the slicer's nodes short of their precharge, since a
+# slicer can still decide a large input on a broken clock.
+def decision_errors(time, clock, decision, data, vdd, window, precharge):
     rises, falls = clock_edges(time, clock, vdd)
     judged = rises[window.holds(rises)]
     errors = abs(len(judged) - window.cycles)
@@ -223,13 +231,16 @@ def decision_errors(time, clock, decision, data, vdd, window):
             raise MeasureError(f"the record ends before the decision of the phase at {rise:g} s")
         expected = np.interp(rise, time, data)
         decided = np.interp(moment, time, decision) > vdd / 2
-        errors += int(expected == 0 or decided != (expected > 0))
+        previous = _before(falls, rise)
+        low_start = previous if np.isfinite(previous) else time[0]
+        precharged = extreme(time, precharge, low_start, rise, False) >= PRECHARGE * vdd
+        errors += int(expected == 0 or decided != (expected > 0) or not precharged)
     return errors
 
 
 def slicer_errors(wave, vdd, window):
-    return sum(decision_errors(wave["time"], wave[f"ck{k}"], wave[f"q{k}"], wave["d"], vdd, window)
-               for k in range(SLICERS))
+    return sum(decision_errors(wave["time"], wave[f"ck{k}"], wave[f"q{k}"], wave["d"], vdd, window,
+                               wave[f"pre{k}"]) for k in range(SLICERS))
 
 
 # CLOCK SHAPE
@@ -378,6 +389,7 @@ def figures(options):
     wave = read_wave(options.wave)
     vdd, period = options.vdd, options.period
     columns = ["ivdd", "ivdda", "vdd_node", "vdda_node", "d", "iload"] + clock_names() + decision_names()
+    columns += precharge_names()
     columns += [] if options.no_reservoir else ["cer"]
     columns += ["en", "run", "out"] if options.wake else []
     require(wave, columns)
