@@ -199,6 +199,8 @@ let ivdda = -i(vvdda)
 let vdd_node = v(vdd)
 let vdda_node = v(vdda)
 let iload = i(vload)
-wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node cer out lx iload
+let il = i(ll)
+let s3g = v(xdut.xs3.g)
+wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node cer out lx iload il s3g
 .endc
 .end

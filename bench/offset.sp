@@ -3,9 +3,9 @@ comparator offset against a slow differential ramp
 .include circuit/comparator.spice
 .param vdd=1.8
 .param vcm={0.8*vdd}
-.param dstart=-24m
-.param dstep=0.4m
-.param cycles=121
+.param dstart=-50m
+.param dstep=0.8m
+.param cycles=126
 .options num_threads=1
 .temp 27
 
@@ -97,13 +97,16 @@ let width = 0
 if last_zero gt first_one
   let width = (last_zero - first_one)*dstep
 end
+* A ramp whose decisions all agree has not found the offset, so no figure is printed and the run fails.
 if zeros eq 0
   echo "offset: every decision was 1, the offset lies below the ramp"
+else
+  if zeros eq n
+    echo "offset: every decision was 0, the offset lies above the ramp"
+  else
+    echo "vos_mv = $&vos"
+    echo "vos_transition_mv = $&width"
+  end
 end
-if zeros eq n
-  echo "offset: every decision was 0, the offset lies above the ramp"
-end
-echo "vos_mv = $&vos"
-echo "vos_transition_mv = $&width"
 .endc
 .end
