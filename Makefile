@@ -11,6 +11,7 @@ CELL_FILES := $(CELLS:%=circuit/%.spice)
 build:
 	$(PYTHON) tools/check_netlists.py circuit/*.spice bench/load/*.spice
 	$(PYTHON) tools/split_supplies.py circuit/sadrim.spice $(CELL_FILES) --out bench/sadrim_split.spice --check
+	$(PYTHON) tools/device_stress.py bench/handset.sp circuit/sadrim.spice $(CELL_FILES) --out build/stress/handset.ctl
 
 # regenerates the energy bench's top after a change of circuit/sadrim.spice or a block's ports
 split:

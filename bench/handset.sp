@@ -66,57 +66,7 @@ set wr_singlescale
 set wr_vecnames
 run
 
-* S3 BLOCK DEVICE VOLTAGES
-let g = v(xdut.xs3.g)
-let t = v(xdut.xs3.t)
-let b = v(xdut.xs3.b)
-let p = v(xdut.xs3.p)
-let x = v(xdut.xs3.x)
-let vn = v(vdd)
-let vgs = abs(g-v(out))
-let vgd = abs(g-v(lx))
-let vds = abs(v(lx)-v(out))
-let vp1 = abs(t-vn)
-let vp1g = abs(g-vn)
-let vtb = abs(t-b)
-let vgp = abs(g-p)
-let vtp = abs(t-p)
-let vcx = abs(g-x)
-let vcg = abs(g-vn)
-let vbo = abs(b-v(out))
-let vfw = abs(v(lx)-v(cer))
-let smax = vecmax(vgs)
-if vecmax(vgd) gt smax
-  let smax = vecmax(vgd)
-end
-if vecmax(vds) gt smax
-  let smax = vecmax(vds)
-end
-if vecmax(vp1) gt smax
-  let smax = vecmax(vp1)
-end
-if vecmax(vp1g) gt smax
-  let smax = vecmax(vp1g)
-end
-if vecmax(vtb) gt smax
-  let smax = vecmax(vtb)
-end
-if vecmax(vgp) gt smax
-  let smax = vecmax(vgp)
-end
-if vecmax(vtp) gt smax
-  let smax = vecmax(vtp)
-end
-if vecmax(vcx) gt smax
-  let smax = vecmax(vcx)
-end
-if vecmax(vbo) gt smax
-  let smax = vecmax(vbo)
-end
-if vecmax(vfw) gt smax
-  let smax = vecmax(vfw)
-end
-echo "s3_device_max_v = $&smax"
+* LX RANGE
 let lxhi = vecmax(v(lx))
 let lxlo = vecmin(v(lx))
 echo "lx_max_v = $&lxhi"
@@ -203,4 +153,7 @@ let il = i(ll)
 let s3g = v(xdut.xs3.g)
 wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node cer out lx iload il s3g
 .endc
+
+* every device of the IP, written by the build step from the netlists
+.include build/stress/handset.ctl
 .end
