@@ -33,14 +33,14 @@ pending:
 # MAIN JOB: HANDSET BENCH AT TYPICAL
 handset:
 	signoff sim signoff/sadrim.toml handset --corner tt --out build/handset
-	$(PYTHON) tools/plot_clock.py build/handset/spec/handset/tt/wave.txt doc/handset_tt.png \
+	$(PYTHON) tools/plot_clock.py build/handset/spec/handset/tt/wave.txt build/handset_tt.png \
 		--start 20e-9 --title "handset bench, tt, schematic"
 
 
 # CODE SWEEP AT TYPICAL
 sweep:
 	signoff sim signoff/sadrim.toml handset --corner tt --at code=$(CODES) --out build/sweep
-	$(PYTHON) tools/plot_sweep.py build/sweep/spec/handset doc/energy_code_tt.png
+	$(PYTHON) tools/plot_sweep.py build/sweep/spec/handset build/energy_code_tt.png
 
 clean:
 	rm -rf build

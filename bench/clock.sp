@@ -1,5 +1,5 @@
 sadrim clock bench: wake from power-down with C_ER empty, wait, search, run
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/timing.spice
 .include circuit/delay_line.spice
 .include circuit/s3_switch.spice

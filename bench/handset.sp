@@ -1,5 +1,5 @@
 sadrim handset bench: whole driver in run mode with a hand-set code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/timing.spice
 .include circuit/delay_line.spice
 .include circuit/s3_switch.spice

@@ -1,5 +1,5 @@
 sadrim power-down bench: entry at three phases of REF, then idle with REF running
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/timing.spice
 .include circuit/delay_line.spice
 .include circuit/s3_switch.spice

@@ -36,3 +36,8 @@ def test_missing_file_fails():
     except OSError:
         return
     raise AssertionError("a missing netlist must fail")
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert check_netlists.main([str(CASES / "netlist_clean.spice")]) == 2

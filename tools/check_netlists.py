@@ -1,11 +1,12 @@
 """Netlist build step: house rules on every subcircuit, then one ngspice parse of each file."""
+import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\b")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
@@ -48,7 +49,7 @@ def rule_errors(path, own_names):
 
 def parse_errors(paths, cells):
     with tempfile.TemporaryDirectory() as folder:
-        deck = ["netlist check", f".lib {MODELS} tt", ".options num_threads=1"]
+        deck = ["netlist check", f".lib {Path(os.environ['PDK_ROOT']) / MODELS} tt", ".options num_threads=1"]
         deck += [f".include {Path(path).resolve()}" for path in paths]
         for index, (name, ports) in enumerate(cells):
             pins = [p for p in ports if "=" not in p]
@@ -71,6 +72,9 @@ def parse_errors(paths, cells):
 def main(paths):
     if not paths:
         print("no netlists given", file=sys.stderr)
+        return 2
+    if not os.environ.get("PDK_ROOT"):
+        print("PDK_ROOT is not set, so the kit's models cannot be found", file=sys.stderr)
         return 2
     texts = {p: logical_lines(Path(p).read_text()) for p in paths}
     own = {name for lines in texts.values() for name, _ in subcircuits(lines)}

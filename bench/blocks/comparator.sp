@@ -1,5 +1,5 @@
 comparator block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/comparator.spice
 .param vdd=1.8
 .param vcm={0.8*vdd}

@@ -1,5 +1,5 @@
 delay line bench: delay against code, tap lead, energy and power-down current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/delay_line.spice
 .param vdd=1.8
 .param b0=0 b1=0 b2=0 b3=0 b4=0 clock=1 toff=1

@@ -1,5 +1,5 @@
 precharge buffer bench: wake from an empty reservoir, hold accuracy, time constant, power-down
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/reservoir.spice
 .include circuit/precharge.spice
 .param vdd=1.8

@@ -1,5 +1,5 @@
 slicer bank load capacitance
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench/load/slicer.spice
 .include bench/load/slicer_bank.spice
 .param vdd=1.8
