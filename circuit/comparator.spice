@@ -76,24 +76,24 @@ xtail tail clk VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 xina xa A tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 4 um2: 2.4 mV pair sigma
 xinb xb B tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 3 um: regeneration, offset divided by the input gain
-xna oa ob xa VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 3 um: regeneration, offset divided by the input gain
-xnb ob oa xb VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 4 um: regeneration, offset divided by the input gain
-xpa oa ob VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4 um: regeneration, offset divided by the input gain
-xpb ob oa VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 um: precharge within the 1 ns low phase
-xra oa clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: precharge within the 1 ns low phase
-xrb ob clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 8 um: 1.2 um2, since at 3 um the latch pair's offset, divided by the input gain, dominated
+xna oa ob xa VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* 8 um: as xna
+xnb ob oa xb VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* 10 um: 1.5 um2, as xna
+xpa oa ob VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* 10 um: as xpa
+xpb ob oa VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* 2 um: precharge of the wider latch within the 1 ns low phase
+xra oa clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um: as xra
+xrb ob clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRECHARGE OF THE INPUT STAGE
 * The input drains are equalized rather than pulled to VDDA: the channel charge of the inputs would lift them 0.3 V above VDDA.
 * Without the equalizer the drains keep the last decision and the offset shows hysteresis.
-* 1 um: equalizes the input drains
-xeq xa clk xb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 um: equalizes the input drains
+xeq xa clk xb VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The tail rests near 1 V, so the inputs are off while the holds open; a floating tail couples A and B and gave several mV of offset.
 * 1 um: no tail precharge in power-down
 xrte VDDA EN tailen VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -120,3 +120,136 @@ list (``signoff/pending``).
      - serious
      - The line pulls REFD, the tap and its starved nodes to a rail in power-down.
      - powerdown bench (transient); the settled DC check is open
+
+Review of the revised energy plan
+---------------------------------
+
+The energy part of the plan was rewritten as a ledger per block after the first cut
+took 2.57 C_L Vdd^2 at tt. Its five findings and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - A 6x boot capacitor leaves 1.37 V of drive at 1.71 V, so 45 Ohm at ss_hot needs
+       36 to 41 um and the S3 line alone exceeds its share.
+     - serious
+     - Boot capacitor 8x; NMOS at the energy optimum, carried with its resistance into
+       the top-up line.
+     - energy bench at tt and ss_hot, rows ``ledger_s3_*`` and ``ledger_topup_*``
+   * - E2
+     - With S3 at 45 to 57 Ohm the ss_hot edge is 258 to 293 ps with a 60 to 80 ps
+       clamp lead.
+     - serious
+     - Clamp lead 100 to 120 ps at every corner, the tap placed for ff; S1 about 45 um.
+     - rise and fall rows of the clock bench at every corner
+   * - E3
+     - At ss_hot the ledger's lines add to 0.82 to 1.05 against the budget.
+     - serious
+     - Budget per corner, the ledger measured at ss_hot beside tt from the start, and
+       the levers named in order.
+     - energy bench at tt and ss_hot, rows ``ledger_total_*``; energy row of the clock
+       bench at every corner
+   * - E4
+     - A 1.8 V device rule fails every off device at ff_hot, its gate-body clause flags
+       the boosted gate at every rising release, and T waiting above 3.3 V stresses
+       the T-to-G switch.
+     - serious
+     - 1.98 V across gate-source, gate-drain and drain-source; gate-body only in
+       accumulation; stacks where T or G can stand more than 1.98 V above the other
+       end.
+     - rows ``device_voltage`` and ``junction_bias`` over every MOSFET of the IP in the
+       handset bench
+   * - E5
+     - The clamp lead moves the current zero 25 to 44 ps, falling edges are never
+       searched, and a 20 ps release window is tighter than the search.
+     - moderate
+     - Code offset set for the lead used; S2 sized to S1's on-resistance; both releases
+       within one LSB plus 10 ps.
+     - rows ``release_rise`` and ``release_fall`` of the handset bench
+
+Review of the first cut
+-----------------------
+
+The first cut was read against its own benches, and each fault below was shown by a
+run or a planted fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With the clamp_polarity patch the clock sat between 0.64 and 0.86 Vdd with
+       420 ps edges, and every slicer still decided its +-50 mV input.
+     - serious
+     - Slicer data cut to +-5 mV; a phase counts as an error unless the lowest of each
+       slicer's four precharged nodes reaches 0.9 of its supply in the low phase before it.
+     - planted fault ``clamp_polarity`` on ``function_typical`` (80 errors at tt with the
+       patch, 0 without); tests of the precharge count
+   * - C2
+     - The offset bench's ramp spanned +-24 mV, and a sample beyond it still printed a
+       figure.
+     - serious
+     - Ramp widened to +-50 mV (about 5 sigma); no figure is printed when every decision
+       agrees, so such a run fails.
+     - offset row, 30 samples
+   * - C3
+     - The EN retiming flip-flop powers up in either state, and one state holds the
+       internal enable high with EN low: 21.9 uA at tt.
+     - serious
+     - The flip-flop is cleared asynchronously while EN is low.
+     - powerdown bench, power-up with EN low and REF stopped
+   * - C4
+     - The main NMOS gate reached 2.80 V above its body, LX rose 0.61 V above VDD and
+       fell to -0.33 V, and the freewheel NMOS saw 2.40 V from drain to gate, where the
+       check looked only at some pairs of the S3 block.
+     - serious
+     - Every MOSFET of every block is checked by the device rule in the whole-driver
+       benches, and LX has a row of its own.
+     - rows ``device_voltage``, ``junction_bias`` and ``lx_window``; tests of the check on
+       known voltages
+   * - C5
+     - The rising release came 42 ps early with 2.5 mA left and the falling one 65 ps
+       late with 2.85 mA, and LX still rang when S3 next closed.
+     - serious
+     - The switch and the clamp lead are redesigned to the ledger; both releases are
+       measured against the current zero.
+     - rows ``release_rise`` and ``release_fall`` of the handset bench
+   * - C6
+     - The energy figure left out the change of C_ER's stored energy, and the clock
+       window started while CER still climbed.
+     - moderate
+     - The energy bench takes the stored energy off; the handset and clock windows
+       start in steady state.
+     - energy bench (``cer_stored_cv2``); clock bench window after calibration
+   * - C7
+     - The powerdown row was met at 4.76 of 5 uA at ff_hot, leaving 0.24 uA for the
+       logic netlist that must join it.
+     - moderate
+     - The logic's leakage is listed until its netlist is simulated in the bench.
+     - open item ``powerdown_logic``
+   * - C8
+     - The README misreported the wake figure and a rounding, named no run, and the
+       main job rewrote a tracked plot; the netlist step and the decks named the kit's
+       install path.
+     - minor
+     - Figures name their run; ``make handset`` writes under ``build/``; the kit's path
+       comes from ``PDK_ROOT``.
+     - README; ``make build``
+   * - C9
+     - The clock bench's fixed mode sequence stepped through codes without reading DEC,
+       yet the function row was reported as met after the wake.
+     - minor
+     - The calibration logic runs in the clock bench in d_cosim.
+     - clock bench at every corner
