@@ -12,7 +12,7 @@ sadrim power-down bench: entry at three phases of REF, then idle with REF runnin
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
 
-.param vdd=1.8 code=2 toff=9.5n search=0
+.param vdd=1.8 code=2 toff=9.5n search=0 settled=0 refdc=0
 .options num_threads=1
 
 * The entry figures are taken from the fall of EN, so the ring of the run-mode cycles
@@ -25,14 +25,16 @@ vvdda vdda 0 {vdd}
 vvddl vddl 0 {vdd}
 
 * REFERENCE, 50 OHM AND 50 PS EDGES
-vref refs 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+* settled runs hold REF at refdc
+vref refs 0 pulse({vdd*refdc} {vdd*(1-settled*(1-refdc))} 1n 50p 50p 950p 2n)
 rref refs ref 50
 
 * MODE AND CODE THROUGH LOGIC BUFFERS
 * EN falls at toff: 9.5 ns with REF low, 11.2 ns inside the rising switch pulse,
 * 11.8 ns with REFD high; then twice in the search, on an early (code 0) and a late
 * (code 31) trial, where the inductor may still carry current at the release
-ven ens 0 pwl(0 {vdd} {toff} {vdd} {toff+50p} 0)
+* settled runs hold EN low from the start
+ven ens 0 pwl(0 {vdd*(1-settled)} {toff} {vdd*(1-settled)} {toff+50p} 0)
 vres ress 0 {vdd}
 vcmp cmps 0 {vdd*search}
 vc4 c4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
@@ -70,6 +72,8 @@ xbank clk dp dn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 sli
 
 .control
 let worst = 0
+let settled_worst = 0
+let idc = 0
 let lxhi = 0
 let lxlo = 0
 let outhi = 0
@@ -237,6 +241,33 @@ if omin lt outlo
 end
 if oend gt outend
   let outend = oend
+end
+
+* SETTLED OPERATING POINT
+* EN low and REF held low, then high. Every node settles, so leakage that a 40 ns run
+* has not yet reached is counted too.
+alterparam settled = 1
+alterparam search = 0
+alterparam code = 2
+alterparam refdc = 0
+reset
+op
+let idc = -(i(vvdd) + i(vvdda))*1e6
+echo "idd_settled_ref_low_ua = $&idc"
+if idc gt settled_worst
+  let settled_worst = idc
+end
+alterparam refdc = 1
+reset
+op
+let idc = -(i(vvdd) + i(vvdda))*1e6
+echo "idd_settled_ref_high_ua = $&idc"
+if idc gt settled_worst
+  let settled_worst = idc
+end
+echo "idd_settled_ua = $&settled_worst"
+if settled_worst gt worst
+  let worst = settled_worst
 end
 
 echo "idd_ua = $&worst"
