@@ -135,29 +135,4 @@ xdcp DEC n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.3 l=0.2 ad=0.957 as=0.957 pd=7
 * 1.2 um: drives the retiming flip-flop
 xdcn DEC n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* WIRE ESTIMATES
-cw_enb enb VSS 2f
-cw_trapa trapa VSS 0.3f
-cw_tra tra VSS 0.5f
-cw_ga ga VSS 1f
-cw_trbpb trbpb VSS 0.3f
-cw_trb trb VSS 0.5f
-cw_gb gb VSS 1f
-cw_stn stn VSS 0.5f
-cw_stnm stnm VSS 0.3f
-cw_clk clk VSS 2f
-cw_a A VSS 1.5f
-cw_b B VSS 1.5f
-cw_tail tail VSS 1f
-cw_tailen tailen VSS 0.3f
-cw_xa xa VSS 0.5f
-cw_xb xb VSS 0.5f
-cw_oa oa VSS 1f
-cw_ob ob VSS 1f
-cw_pa pa VSS 0.5f
-cw_pb pb VSS 0.5f
-cw_n1 n1 VSS 0.5f
-cw_q q VSS 0.5f
-cw_l1m l1m VSS 0.2f
-cw_l2m l2m VSS 0.2f
 .ends comparator
