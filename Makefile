@@ -1,12 +1,17 @@
 PYTHON ?= python3
+IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
 .PHONY: build check test signoff pending handset sweep clean
 
 # BUILD
-build:
+build: build/rtl/sadrim_cal.vvp
 	$(PYTHON) tools/check_netlists.py circuit/*.spice bench/load/*.spice
+
+build/rtl/sadrim_cal.vvp: rtl/sadrim_cal.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -o $@ $<
 
 # TESTS AND SIGN-OFF
 check: test signoff pending
