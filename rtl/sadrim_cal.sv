@@ -50,6 +50,7 @@ module sadrim_cal #(
 
     logic [4:0] decided, corrected;
 
+    // DEC high: the pulse was too short, so the trial bit stays
     always_comb begin
         decided   = decision ? code : code & ~trial;
         corrected = decided < 5'(CODE_OFFSET) ? 5'd0 : decided - 5'(CODE_OFFSET);
@@ -63,6 +64,8 @@ module sadrim_cal #(
         done_next  = DONE;
 
         case (state)
+            // The first logic clock starts the count, so the search starts twelve
+            // clocks after it.
             WAIT: begin
                 if (count == 4'(WAIT_CLOCKS)) begin
                     state_next = SEARCH;
