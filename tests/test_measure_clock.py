@@ -305,11 +305,27 @@ def test_silent_slicer_counts_and_leaves_edges_unmeasured(tmp_path, capsys):
 
 # WAKE
 
+def steps(time, changes, start=0.0):
+    """A logic level that takes each (instant, level) in turn with 50 ps edges."""
+    points, levels = [0.0], [start]
+    for instant, level in changes:
+        points += [instant, instant + 50e-12]
+        levels += [levels[-1], level]
+    return np.interp(time, points, levels)
+
+
+def code_columns(wave, changes):
+    for bit in range(5):
+        wave[f"code{bit}"] = steps(wave["time"], [(instant, VDD * (code >> bit & 1)) for instant, code in changes])
+
+
 def wake_bench(good_from):
     wave = bench()
     time = wave["time"]
     wave["en"] = np.interp(time, [0, 1e-9, 1.05e-9], [0, 0, VDD])
     wave["run"] = np.interp(time, [0, 3e-9, 3.05e-9], [0, 0, VDD])
+    wave["done"] = wave["run"].copy()
+    code_columns(wave, [(3e-9, 9)])
     for k in range(16):
         weak = np.minimum(wave[f"ck{k}"], 0.9 * VDD)
         wave[f"ck{k}"] = np.where(time < good_from, weak, wave[f"ck{k}"])
@@ -364,6 +380,95 @@ def test_wake_never_reached(tmp_path, capsys):
 
 def test_wake_needs_its_columns(tmp_path):
     fails(tmp_path, bench(), "--wake")
+
+
+@pytest.mark.parametrize("column", ["done", "code3"])
+def test_wake_needs_the_logic_outputs(tmp_path, column):
+    wave = wake_bench(0)
+    del wave[column]
+    fails(tmp_path, wave, "--wake")
+
+
+# DOUBLE WAKE
+
+# en rises at 1.025 ns, falls at 10.025 ns and rises again at 11.025 ns
+def double_wake_bench(good_first, good_second, codes=(19, 6)):
+    wave = bench()
+    time = wave["time"]
+    wave["en"] = steps(time, [(1e-9, VDD), (10e-9, 0), (11e-9, VDD)])
+    wave["run"] = steps(time, [(2e-9, VDD), (10.5e-9, 0), (12.2e-9, VDD)])
+    wave["done"] = steps(time, [(3e-9, VDD), (10.5e-9, 0), (13.1e-9, VDD)])
+    code_columns(wave, [(3e-9, codes[0]), (10.5e-9, 0), (13.1e-9, codes[1])])
+    weak = (time < good_first) | ((time > 10.5e-9) & (time < good_second))
+    for k in range(16):
+        wave[f"ck{k}"] = np.where(weak, np.minimum(wave[f"ck{k}"], 0.9 * VDD), wave[f"ck{k}"])
+    return wave
+
+
+@pytest.mark.parametrize("first, second, worst", [(2, 8, 2), (3, 6, 1)])
+def test_wake_is_the_worse_of_two(tmp_path, first, second, worst):
+    wave = double_wake_bench(rise_instant(first) - 0.3e-9, rise_instant(second) - 0.3e-9)
+    figures = run(tmp_path, wave, "--wake")
+    wake1 = (rise_instant(first) - 1.025e-9) * 1e9
+    wake2 = (rise_instant(second) - 11.025e-9) * 1e9
+    assert figures["wake1_ns"] == pytest.approx(wake1, abs=1e-4)
+    assert figures["wake2_ns"] == pytest.approx(wake2, abs=1e-4)
+    assert figures["wake_ns"] == pytest.approx((wake1, wake2)[worst - 1], abs=1e-4)
+    assert wake1 != pytest.approx(wake2, abs=0.5)
+
+
+# The low phase from 9.625 ns to 10.625 ns ends after en falls, so its raised bottom
+# belongs to no wake.
+def test_first_wake_ends_at_power_down(tmp_path):
+    wave = double_wake_bench(0, 0)
+    time = wave["time"]
+    for k in range(16):
+        wave[f"ck{k}"] = np.where((time > 9.9e-9) & (time < 10.4e-9), np.maximum(wave[f"ck{k}"], 0.1 * VDD),
+                                  wave[f"ck{k}"])
+    figures = run(tmp_path, wave, "--wake")
+    assert figures["wake1_ns"] == pytest.approx((rise_instant(1) - 1.025e-9) * 1e9, abs=1e-4)
+    assert figures["wake2_ns"] == pytest.approx((rise_instant(6) - 11.025e-9) * 1e9, abs=1e-4)
+
+
+def test_second_wake_that_never_settles_fails_the_row(tmp_path, capsys):
+    figures = run(tmp_path, double_wake_bench(0, END + 1e-9), "--wake")
+    assert figures["wake_ns"] == pytest.approx((END + 1e-6) * 1e9, abs=1e-6)
+    assert figures["wake1_ns"] == pytest.approx((rise_instant(1) - 1.025e-9) * 1e9, abs=1e-4)
+    assert "wake 2" in capsys.readouterr().err
+
+
+def test_done_time_and_code_of_each_wake(tmp_path):
+    figures = run(tmp_path, double_wake_bench(0, 0), "--wake")
+    assert figures["done_wake1_ns"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["done_wake2_ns"] == pytest.approx(2.1, abs=1e-4)
+    assert figures["code_wake1"] == 19
+    assert figures["code_wake2"] == 6
+
+
+def test_code_is_read_with_its_own_wake(tmp_path):
+    figures = run(tmp_path, double_wake_bench(0, 0, codes=(6, 19)), "--wake")
+    assert (figures["code_wake1"], figures["code_wake2"]) == (6, 19)
+
+
+def test_done_that_never_rises_leaves_its_wake_unmeasured(tmp_path, capsys):
+    wave = double_wake_bench(0, 0)
+    wave["done"] = steps(wave["time"], [(3e-9, VDD), (10.5e-9, 0)])
+    figures = run(tmp_path, wave, "--wake")
+    assert figures["code_wake1"] == 19
+    assert "done_wake2_ns" not in figures and "code_wake2" not in figures
+    assert "done never rises in wake 2" in capsys.readouterr().err
+
+
+def test_code_bit_at_mid_rail_fails(tmp_path):
+    wave = double_wake_bench(0, 0)
+    wave["code2"] = np.where(wave["time"] > 15e-9, VDD / 2, wave["code2"])
+    fails(tmp_path, wave, "--wake")
+
+
+def test_done_that_falls_within_its_wake_fails(tmp_path):
+    wave = double_wake_bench(0, 0)
+    wave["done"] = steps(wave["time"], [(3e-9, VDD), (6e-9, 0), (13.1e-9, VDD)])
+    fails(tmp_path, wave, "--wake")
 
 
 # BAD INPUT

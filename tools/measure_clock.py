@@ -21,6 +21,11 @@ WAKE_RESERVOIR_PCT = 2.0
 # a driver that never settles must fail any wake limit, however long the record
 NEVER_WOKE = 1e-6
 
+# calibration logic outputs
+CODE_BITS = 5
+LOGIC_LOW = 0.3
+LOGIC_HIGH = 0.7
+
 
 class MeasureError(Exception):
     pass
@@ -311,18 +316,25 @@ def phase_good(high, low, rise, vdd, period):
                 and rise_time <= WAKE_EDGE and fall_time <= WAKE_EDGE)
 
 
-# Phases are those of ck0 with a next rising edge in the record; the other slicers'
-# phases are matched within half a period.
-def wake_time(wave, vdd, period):
+# One wake runs from a rising edge of en to its next falling edge, or to the end of the
+# record.
+def wakes(wave, vdd):
     time = wave["time"]
-    enable, _ = clock_edges(time, wave["en"], vdd)
-    if not len(enable):
+    rises, falls = clock_edges(time, wave["en"], vdd)
+    if not len(rises):
         raise MeasureError("en never rises")
-    start = enable[0]
+    ends = [_after(falls, rise) for rise in rises]
+    return [(rise, end if np.isfinite(end) else time[-1]) for rise, end in zip(rises, ends)]
+
+
+# Phases are those of ck0 with a next rising edge inside the wake; the other slicers'
+# phases are matched within half a period.
+def wake_time(wave, vdd, period, start, stop):
+    time = wave["time"]
     tables = [(high_phases(time, wave[f"ck{k}"], vdd), low_phases(time, wave[f"ck{k}"], vdd))
               for k in range(SLICERS)]
     reference = tables[0][0]
-    cycles = reference[(reference[:, 0] > start) & np.isfinite(reference[:, 2])]
+    cycles = reference[(reference[:, 0] > start) & (reference[:, 2] <= stop)]
     good = []
     for rise, _, following, *_ in cycles:
         reservoir = integrate(time, wave["cer"], rise, following) / (following - rise)
@@ -337,11 +349,30 @@ def wake_time(wave, vdd, period):
     return cycles[first, 0] - start, True
 
 
+# CALIBRATION RESULT
+
+# DONE is timed at its first 50 % crossing in the wake, and CODE read at the end of the
+# wake, where the logic still holds it.
+def calibration(wave, vdd, start, stop):
+    time = wave["time"]
+    _, instants = crossings(time, wave["done"], vdd / 2, True)
+    inside = instants[(instants > start) & (instants <= stop)]
+    if not len(inside):
+        return None
+    code = 0
+    for bit in range(CODE_BITS - 1, -1, -1):
+        level = np.interp(stop, time, wave[f"code{bit}"]) / vdd
+        if LOGIC_LOW < level < LOGIC_HIGH:
+            raise MeasureError(f"code{bit} stands at {level:.2f} Vdd at {stop:g} s, neither 0 nor 1")
+        code = 2 * code + int(level >= LOGIC_HIGH)
+    if np.interp(stop, time, wave["done"]) < LOGIC_HIGH * vdd:
+        raise MeasureError(f"done has fallen again before {stop:g} s")
+    return inside[0] - start, code
+
+
 def lowest_output(wave, vdd):
-    enable, _ = clock_edges(wave["time"], wave["en"], vdd)
-    if not len(enable):
-        raise MeasureError("en never rises")
-    return extreme(wave["time"], wave["out"], enable[0], wave["time"][-1], True)
+    start = wakes(wave, vdd)[0][0]
+    return extreme(wave["time"], wave["out"], start, wave["time"][-1], True)
 
 
 # COMMAND LINE
@@ -379,7 +410,7 @@ def figures(options):
     vdd, period = options.vdd, options.period
     columns = ["ivdd", "ivdda", "vdd_node", "vdda_node", "d", "iload"] + clock_names() + decision_names()
     columns += [] if options.no_reservoir else ["cer"]
-    columns += ["en", "run", "out"] if options.wake else []
+    columns += ["en", "run", "out", "done"] + [f"code{bit}" for bit in range(CODE_BITS)] if options.wake else []
     require(wave, columns)
     time = wave["time"]
     window = Window(time, options.start, options.stop, period)
@@ -409,12 +440,24 @@ def figures(options):
     if shape:
         result.append(shape[4])
     if options.wake:
+        spans = wakes(wave, vdd)
         if shape:
-            wake, found = wake_time(wave, vdd, period)
-            if not found:
-                note("no phase after en starts a run of good phases to the end of the record; "
-                     "wake_ns is the record's length plus 1 us, so that no wake limit can pass")
-            result.append(("wake_ns", wake * 1e9))
+            times = []
+            for number, (start, stop) in enumerate(spans, 1):
+                wake, found = wake_time(wave, vdd, period, start, stop)
+                if not found:
+                    note(f"no phase of wake {number} starts a run of good phases to its end; its wake time "
+                         "is the record's length plus 1 us, so that no wake limit can pass")
+                times.append(wake)
+            result.append(("wake_ns", max(times) * 1e9))
+            result += [(f"wake{number}_ns", wake * 1e9) for number, wake in enumerate(times, 1)]
+        for number, (start, stop) in enumerate(spans, 1):
+            calibrated = calibration(wave, vdd, start, stop)
+            if calibrated is None:
+                note(f"done never rises in wake {number}, so done_wake{number}_ns and code_wake{number} "
+                     "are not measured")
+                continue
+            result += [(f"done_wake{number}_ns", calibrated[0] * 1e9), (f"code_wake{number}", calibrated[1])]
         result.append(("out_min_v", lowest_output(wave, vdd)))
     return result
 
