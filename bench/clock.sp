@@ -1,4 +1,4 @@
-sadrim clock bench: wake from power-down with C_ER empty, wait, search, run
+sadrim clock bench: wake with C_ER empty, calibration, run, power-down, second wake
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/timing.spice
 .include circuit/delay_line.spice
@@ -12,7 +12,7 @@ sadrim clock bench: wake from power-down with C_ER empty, wait, search, run
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
 
-.param vdd=1.8 code=2
+.param vdd=1.8 toff=216n ton=236n tstop=402n tmax=10p
 .options num_threads=1
 
 * SUPPLIES
@@ -25,17 +25,39 @@ vvddl vddl 0 {vdd}
 vref refs 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
 rref refs ref 50
 
-* WAKE SEQUENCE THROUGH LOGIC BUFFERS
-* Until the calibration logic lands, a fixed sequence stands in for it: EN at 4 ns, a
-* 48 ns wait, five 20 ns search steps on codes 16, 8, 12, 10, 11, then run at the code.
-ven ens 0 pwl(0 0 4n 0 4.05n {vdd})
-vres ress 0 pwl(0 0 52n 0 52.05n {vdd})
-vcmp cmps 0 pwl(0 0 52n 0 52.05n {vdd} 152n {vdd} 152.05n 0)
-vc4 c4s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*1} 72.00n {vdd*1} 72.05n {vdd*0} 92.00n {vdd*0} 92.05n {vdd*0} 112.00n {vdd*0} 112.05n {vdd*0} 132.00n {vdd*0} 132.05n {vdd*0} 152.00n {vdd*0} 152.05n {vdd*(floor(code/16)-2*floor(code/32))})
-vc3 c3s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*0} 72.00n {vdd*0} 72.05n {vdd*1} 92.00n {vdd*1} 92.05n {vdd*1} 112.00n {vdd*1} 112.05n {vdd*1} 132.00n {vdd*1} 132.05n {vdd*1} 152.00n {vdd*1} 152.05n {vdd*(floor(code/8)-2*floor(code/16))})
-vc2 c2s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*0} 72.00n {vdd*0} 72.05n {vdd*0} 92.00n {vdd*0} 92.05n {vdd*1} 112.00n {vdd*1} 112.05n {vdd*0} 132.00n {vdd*0} 132.05n {vdd*0} 152.00n {vdd*0} 152.05n {vdd*(floor(code/4)-2*floor(code/8))})
-vc1 c1s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*0} 72.00n {vdd*0} 72.05n {vdd*0} 92.00n {vdd*0} 92.05n {vdd*0} 112.00n {vdd*0} 112.05n {vdd*1} 132.00n {vdd*1} 132.05n {vdd*1} 152.00n {vdd*1} 152.05n {vdd*(floor(code/2)-2*floor(code/4))})
-vc0 c0s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*0} 72.00n {vdd*0} 72.05n {vdd*0} 92.00n {vdd*0} 92.05n {vdd*0} 112.00n {vdd*0} 112.05n {vdd*0} 132.00n {vdd*0} 132.05n {vdd*1} 152.00n {vdd*1} 152.05n {vdd*(floor(code/1)-2*floor(code/2))})
+* WAKE, POWER-DOWN AND SECOND WAKE
+ven ens 0 pwl(0 0 4n 0 4.05n {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
+
+* C_ER DISCHARGE IN POWER-DOWN
+* The NMOS stands for the leakage of a long power-down, which takes C_ER to ground. It
+* is closed only while the driver is powered down, after the timing block has taken
+* the enable down, so that the second wake starts from an empty C_ER as the first does.
+vdis diss 0 pwl(0 0 {toff+4n} 0 {toff+4.05n} {vdd} {ton-2n} {vdd} {ton-1.95n} 0)
+xdis cer diss 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CALIBRATION LOGIC
+* Icarus runs build/rtl/sadrim_cal.vvp, whose ports come in the order of the module:
+* CKCAL RSTN DEC, then CODE[4:0] MSB first, RESEN CMPEN DONE. The bridges have one
+* threshold each, because a band between two thresholds hands Verilog an x on every
+* edge and so two posedges a clock. The logic's outputs move 0.30 ns after their
+* clock, and cross half the supply about 40 ps later on their ramp: 0.32 ns rising and
+* 0.36 ns falling is the clock-to-output delay of a sky130_fd_sc_hd__dfrtp_1 at tt into
+* 3.5 fF, and its 20-80 % output edges of 52 and 44 ps set the ramps.
+aadc [ckcal rstn dec pors] [ckcal_d rstn_ip_d dec_d por_d] logic_input
+acal [ckcal_d rstn_d dec_d] [code4_d code3_d code2_d code1_d code0_d resen_d cmpen_d done_d] calibration
+adac [code4_d code3_d code2_d code1_d code0_d resen_d cmpen_d done_d] [c4s c3s c2s c1s c0s ress cmps done] logic_output
+.model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sadrim_cal.vvp"] delay=0.30n
+.model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=87p t_fall=74p
+
+* POWER-ON RESET OF THE LOGIC
+* RSTN is low from the operating point on, and Icarus takes that level without an
+* edge, so the flip-flops would stay unknown until the first power-down. A power-on
+* pulse that ends before EN gives the reset its falling edge. Icarus hands unknown
+* outputs to the bridges as 0, so an unreset logic looks reset in the waves.
+vpor pors 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+areset [rstn_ip_d por_d] rstn_d reset_or
+.model reset_or d_or rise_delay=1p fall_delay=1p
 
 xb1 ens en vddl 0 logic_buffer
 xb2 ress resen vddl 0 logic_buffer
@@ -64,7 +86,7 @@ xbank clk dp dn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 sli
 
 * C_ER and OUT start empty, as after a long power-down
 .ic v(cer)=0 v(out)=0
-.tran 10p 196n
+.tran 10p {tstop} 0 {tmax}
 
 .control
 set wr_singlescale
@@ -151,6 +173,6 @@ let vdda_node = v(vdda)
 let iload = i(vload)
 let en = v(en)
 let run = v(resen)-v(cmpen)
-wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 d ivdd ivdda vdd_node vdda_node cer out lx iload en run
+wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 d ivdd ivdda vdd_node vdda_node cer out lx iload en run code4 code3 code2 code1 code0 done dec
 .endc
 .end
