@@ -12,7 +12,7 @@ sadrim clock bench: wake with C_ER empty, calibration, run, power-down, second w
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
 
-.param vdd=1.8 toff=216n ton=236n tstop=402n tmax=10p
+.param vdd=1.8 toff=216n ton=236n tstop=402n
 .options num_threads=1
 
 * SUPPLIES
@@ -86,7 +86,7 @@ xbank clk dp dn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 sli
 
 * C_ER and OUT start empty, as after a long power-down
 .ic v(cer)=0 v(out)=0
-.tran 10p {tstop} 0 {tmax}
+.tran 10p {tstop}
 
 .control
 set wr_singlescale
