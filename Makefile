@@ -1,4 +1,5 @@
 PYTHON ?= python3
+IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
@@ -7,15 +8,30 @@ CODES ?= 0,2,4,6,8,10,12,16
 # BUILD
 CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
 CELL_FILES := $(CELLS:%=circuit/%.spice)
+DRAWN := comparator
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build:
+build: build/rtl/sadrim_cal.vvp $(DRAWN:%=build/layout/%.gds)
 	$(PYTHON) tools/check_netlists.py circuit/*.spice bench/load/*.spice
 	$(PYTHON) tools/split_supplies.py circuit/sadrim.spice $(CELL_FILES) --out bench/sadrim_split.spice --check
 	$(PYTHON) tools/device_stress.py bench/handset.sp circuit/sadrim.spice $(CELL_FILES) --out build/stress/handset.ctl
+	$(PYTHON) tools/device_stress.py bench/clock.sp circuit/sadrim.spice $(CELL_FILES) --out build/stress/clock.ctl
 
 # regenerates the energy bench's top after a change of circuit/sadrim.spice or a block's ports
 split:
 	$(PYTHON) tools/split_supplies.py circuit/sadrim.spice $(CELL_FILES) --out bench/sadrim_split.spice
+
+build/rtl/sadrim_cal.vvp: rtl/sadrim_cal.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Magic writes the generated device cells beside the layout, so each block has a folder.
+build/layout/%.gds: layout/%.tcl layout/place_route.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
 # TESTS AND SIGN-OFF
 check: test signoff pending

@@ -1,4 +1,4 @@
-sadrim clock bench: wake from power-down with C_ER empty, wait, search, run
+sadrim clock bench: wake with C_ER empty, calibration, run, power-down, second wake
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/timing.spice
 .include circuit/delay_line.spice
@@ -12,7 +12,7 @@ sadrim clock bench: wake from power-down with C_ER empty, wait, search, run
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
 
-.param vdd=1.8 code=2
+.param vdd=1.8 toff=216n ton=236n tstop=402n
 .options num_threads=1
 
 * SUPPLIES
@@ -25,17 +25,39 @@ vvddl vddl 0 {vdd}
 vref refs 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
 rref refs ref 50
 
-* WAKE SEQUENCE THROUGH LOGIC BUFFERS
-* Until the calibration logic lands, a fixed sequence stands in for it: EN at 4 ns, a
-* 48 ns wait, five 20 ns search steps on codes 16, 8, 12, 10, 11, then run at the code.
-ven ens 0 pwl(0 0 4n 0 4.05n {vdd})
-vres ress 0 pwl(0 0 52n 0 52.05n {vdd})
-vcmp cmps 0 pwl(0 0 52n 0 52.05n {vdd} 152n {vdd} 152.05n 0)
-vc4 c4s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*1} 72.00n {vdd*1} 72.05n {vdd*0} 92.00n {vdd*0} 92.05n {vdd*0} 112.00n {vdd*0} 112.05n {vdd*0} 132.00n {vdd*0} 132.05n {vdd*0} 152.00n {vdd*0} 152.05n {vdd*(floor(code/16)-2*floor(code/32))})
-vc3 c3s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*0} 72.00n {vdd*0} 72.05n {vdd*1} 92.00n {vdd*1} 92.05n {vdd*1} 112.00n {vdd*1} 112.05n {vdd*1} 132.00n {vdd*1} 132.05n {vdd*1} 152.00n {vdd*1} 152.05n {vdd*(floor(code/8)-2*floor(code/16))})
-vc2 c2s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*0} 72.00n {vdd*0} 72.05n {vdd*0} 92.00n {vdd*0} 92.05n {vdd*1} 112.00n {vdd*1} 112.05n {vdd*0} 132.00n {vdd*0} 132.05n {vdd*0} 152.00n {vdd*0} 152.05n {vdd*(floor(code/4)-2*floor(code/8))})
-vc1 c1s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*0} 72.00n {vdd*0} 72.05n {vdd*0} 92.00n {vdd*0} 92.05n {vdd*0} 112.00n {vdd*0} 112.05n {vdd*1} 132.00n {vdd*1} 132.05n {vdd*1} 152.00n {vdd*1} 152.05n {vdd*(floor(code/2)-2*floor(code/4))})
-vc0 c0s 0 pwl(0 0 52.00n {vdd*0} 52.05n {vdd*0} 72.00n {vdd*0} 72.05n {vdd*0} 92.00n {vdd*0} 92.05n {vdd*0} 112.00n {vdd*0} 112.05n {vdd*0} 132.00n {vdd*0} 132.05n {vdd*1} 152.00n {vdd*1} 152.05n {vdd*(floor(code/1)-2*floor(code/2))})
+* WAKE, POWER-DOWN AND SECOND WAKE
+ven ens 0 pwl(0 0 4n 0 4.05n {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
+
+* C_ER DISCHARGE IN POWER-DOWN
+* The NMOS stands for the leakage of a long power-down, which takes C_ER to ground. It
+* is closed only while the driver is powered down, after the timing block has taken
+* the enable down, so that the second wake starts from an empty C_ER as the first does.
+vdis diss 0 pwl(0 0 {toff+4n} 0 {toff+4.05n} {vdd} {ton-2n} {vdd} {ton-1.95n} 0)
+xdis cer diss 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CALIBRATION LOGIC
+* Icarus runs build/rtl/sadrim_cal.vvp, whose ports come in the order of the module:
+* CKCAL RSTN DEC, then CODE[4:0] MSB first, RESEN CMPEN DONE. The bridges have one
+* threshold each, because a band between two thresholds hands Verilog an x on every
+* edge and so two posedges a clock. The logic's outputs move 0.30 ns after their
+* clock, and cross half the supply about 40 ps later on their ramp: 0.32 ns rising and
+* 0.36 ns falling is the clock-to-output delay of a sky130_fd_sc_hd__dfrtp_1 at tt into
+* 3.5 fF, and its 20-80 % output edges of 52 and 44 ps set the ramps.
+aadc [ckcal rstn dec pors] [ckcal_d rstn_ip_d dec_d por_d] logic_input
+acal [ckcal_d rstn_d dec_d] [code4_d code3_d code2_d code1_d code0_d resen_d cmpen_d done_d] calibration
+adac [code4_d code3_d code2_d code1_d code0_d resen_d cmpen_d done_d] [c4s c3s c2s c1s c0s ress cmps done] logic_output
+.model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sadrim_cal.vvp"] delay=0.30n
+.model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=87p t_fall=74p
+
+* POWER-ON RESET OF THE LOGIC
+* RSTN is low from the operating point on, and Icarus takes that level without an
+* edge, so the flip-flops would stay unknown until the first power-down. A power-on
+* pulse that ends before EN gives the reset its falling edge. Icarus hands unknown
+* outputs to the bridges as 0, so an unreset logic looks reset in the waves.
+vpor pors 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+areset [rstn_ip_d por_d] rstn_d reset_or
+.model reset_or d_or rise_delay=1p fall_delay=1p
 
 xb1 ens en vddl 0 logic_buffer
 xb2 ress resen vddl 0 logic_buffer
@@ -51,12 +73,12 @@ xdut vdd vdda 0 en ref code4 code3 code2 code1 code0 resen cmpen ckcal dec rstn 
 ll lx lxa 20n
 rl lxa cer 18.7
 vload out clk 0
-* data: a fixed 16-bit pattern, changed near the middle of the low phase of the clock
-* at the slicers, 50 Ohm each side
-vdp dps 0 pwl(0 {vdd/2+0.05} 2.8n {vdd/2+0.05} 2.85n {vdd/2-0.05} 4.8n {vdd/2-0.05} 4.85n {vdd/2+0.05}
-+ 8.8n {vdd/2+0.05} 8.85n {vdd/2-0.05} 12.8n {vdd/2-0.05} 12.85n {vdd/2+0.05} 14.8n {vdd/2+0.05} 14.85n {vdd/2-0.05}
-+ 16.8n {vdd/2-0.05} 16.85n {vdd/2+0.05} 22.8n {vdd/2+0.05} 22.85n {vdd/2-0.05} 24.8n {vdd/2-0.05} 24.85n {vdd/2+0.05}
-+ 26.8n {vdd/2+0.05} 26.85n {vdd/2-0.05} 30.8n {vdd/2-0.05} 30.85n {vdd/2+0.05} 32n {vdd/2+0.05}) r=0 td=0.55n
+* data: a fixed 16-bit pattern of +-5 mV, changed near the middle of the low phase of
+* the clock at the slicers, 50 Ohm each side
+vdp dps 0 pwl(0 {vdd/2+0.005} 2.8n {vdd/2+0.005} 2.85n {vdd/2-0.005} 4.8n {vdd/2-0.005} 4.85n {vdd/2+0.005}
++ 8.8n {vdd/2+0.005} 8.85n {vdd/2-0.005} 12.8n {vdd/2-0.005} 12.85n {vdd/2+0.005} 14.8n {vdd/2+0.005} 14.85n {vdd/2-0.005}
++ 16.8n {vdd/2-0.005} 16.85n {vdd/2+0.005} 22.8n {vdd/2+0.005} 22.85n {vdd/2-0.005} 24.8n {vdd/2-0.005} 24.85n {vdd/2+0.005}
++ 26.8n {vdd/2+0.005} 26.85n {vdd/2-0.005} 30.8n {vdd/2-0.005} 30.85n {vdd/2+0.005} 32n {vdd/2+0.005}) r=0 td=0.55n
 vdn dns 0 {vdd/2}
 rdp dps dp 50
 rdn dns dn 50
@@ -64,63 +86,13 @@ xbank clk dp dn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 sli
 
 * C_ER and OUT start empty, as after a long power-down
 .ic v(cer)=0 v(out)=0
-.tran 10p 196n
+.tran 10p {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-* S3 BLOCK DEVICE VOLTAGES
-let g = v(xdut.xs3.g)
-let t = v(xdut.xs3.t)
-let b = v(xdut.xs3.b)
-let p = v(xdut.xs3.p)
-let x = v(xdut.xs3.x)
-let vn = v(vdd)
-let vgs = abs(g-v(out))
-let vgd = abs(g-v(lx))
-let vds = abs(v(lx)-v(out))
-let vp1 = abs(t-vn)
-let vp1g = abs(g-vn)
-let vtb = abs(t-b)
-let vgp = abs(g-p)
-let vtp = abs(t-p)
-let vcx = abs(g-x)
-let vcg = abs(g-vn)
-let vbo = abs(b-v(out))
-let vfw = abs(v(lx)-v(cer))
-let smax = vecmax(vgs)
-if vecmax(vgd) gt smax
-  let smax = vecmax(vgd)
-end
-if vecmax(vds) gt smax
-  let smax = vecmax(vds)
-end
-if vecmax(vp1) gt smax
-  let smax = vecmax(vp1)
-end
-if vecmax(vp1g) gt smax
-  let smax = vecmax(vp1g)
-end
-if vecmax(vtb) gt smax
-  let smax = vecmax(vtb)
-end
-if vecmax(vgp) gt smax
-  let smax = vecmax(vgp)
-end
-if vecmax(vtp) gt smax
-  let smax = vecmax(vtp)
-end
-if vecmax(vcx) gt smax
-  let smax = vecmax(vcx)
-end
-if vecmax(vbo) gt smax
-  let smax = vecmax(vbo)
-end
-if vecmax(vfw) gt smax
-  let smax = vecmax(vfw)
-end
-echo "s3_device_max_v = $&smax"
+* LX RANGE
 let lxhi = vecmax(v(lx))
 let lxlo = vecmin(v(lx))
 echo "lx_max_v = $&lxhi"
@@ -151,6 +123,58 @@ let vdda_node = v(vdda)
 let iload = i(vload)
 let en = v(en)
 let run = v(resen)-v(cmpen)
-wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 d ivdd ivdda vdd_node vdda_node cer out lx iload en run
+* LOWEST PRECHARGED NODE OF EACH SLICER
+let pa = (v(xbank.xs0.sp) + v(xbank.xs0.sn) - abs(v(xbank.xs0.sp) - v(xbank.xs0.sn)))/2
+let pb = (v(xbank.xs0.xp) + v(xbank.xs0.xn) - abs(v(xbank.xs0.xp) - v(xbank.xs0.xn)))/2
+let pre0 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs1.sp) + v(xbank.xs1.sn) - abs(v(xbank.xs1.sp) - v(xbank.xs1.sn)))/2
+let pb = (v(xbank.xs1.xp) + v(xbank.xs1.xn) - abs(v(xbank.xs1.xp) - v(xbank.xs1.xn)))/2
+let pre1 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs2.sp) + v(xbank.xs2.sn) - abs(v(xbank.xs2.sp) - v(xbank.xs2.sn)))/2
+let pb = (v(xbank.xs2.xp) + v(xbank.xs2.xn) - abs(v(xbank.xs2.xp) - v(xbank.xs2.xn)))/2
+let pre2 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs3.sp) + v(xbank.xs3.sn) - abs(v(xbank.xs3.sp) - v(xbank.xs3.sn)))/2
+let pb = (v(xbank.xs3.xp) + v(xbank.xs3.xn) - abs(v(xbank.xs3.xp) - v(xbank.xs3.xn)))/2
+let pre3 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs4.sp) + v(xbank.xs4.sn) - abs(v(xbank.xs4.sp) - v(xbank.xs4.sn)))/2
+let pb = (v(xbank.xs4.xp) + v(xbank.xs4.xn) - abs(v(xbank.xs4.xp) - v(xbank.xs4.xn)))/2
+let pre4 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs5.sp) + v(xbank.xs5.sn) - abs(v(xbank.xs5.sp) - v(xbank.xs5.sn)))/2
+let pb = (v(xbank.xs5.xp) + v(xbank.xs5.xn) - abs(v(xbank.xs5.xp) - v(xbank.xs5.xn)))/2
+let pre5 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs6.sp) + v(xbank.xs6.sn) - abs(v(xbank.xs6.sp) - v(xbank.xs6.sn)))/2
+let pb = (v(xbank.xs6.xp) + v(xbank.xs6.xn) - abs(v(xbank.xs6.xp) - v(xbank.xs6.xn)))/2
+let pre6 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs7.sp) + v(xbank.xs7.sn) - abs(v(xbank.xs7.sp) - v(xbank.xs7.sn)))/2
+let pb = (v(xbank.xs7.xp) + v(xbank.xs7.xn) - abs(v(xbank.xs7.xp) - v(xbank.xs7.xn)))/2
+let pre7 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs8.sp) + v(xbank.xs8.sn) - abs(v(xbank.xs8.sp) - v(xbank.xs8.sn)))/2
+let pb = (v(xbank.xs8.xp) + v(xbank.xs8.xn) - abs(v(xbank.xs8.xp) - v(xbank.xs8.xn)))/2
+let pre8 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs9.sp) + v(xbank.xs9.sn) - abs(v(xbank.xs9.sp) - v(xbank.xs9.sn)))/2
+let pb = (v(xbank.xs9.xp) + v(xbank.xs9.xn) - abs(v(xbank.xs9.xp) - v(xbank.xs9.xn)))/2
+let pre9 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs10.sp) + v(xbank.xs10.sn) - abs(v(xbank.xs10.sp) - v(xbank.xs10.sn)))/2
+let pb = (v(xbank.xs10.xp) + v(xbank.xs10.xn) - abs(v(xbank.xs10.xp) - v(xbank.xs10.xn)))/2
+let pre10 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs11.sp) + v(xbank.xs11.sn) - abs(v(xbank.xs11.sp) - v(xbank.xs11.sn)))/2
+let pb = (v(xbank.xs11.xp) + v(xbank.xs11.xn) - abs(v(xbank.xs11.xp) - v(xbank.xs11.xn)))/2
+let pre11 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs12.sp) + v(xbank.xs12.sn) - abs(v(xbank.xs12.sp) - v(xbank.xs12.sn)))/2
+let pb = (v(xbank.xs12.xp) + v(xbank.xs12.xn) - abs(v(xbank.xs12.xp) - v(xbank.xs12.xn)))/2
+let pre12 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs13.sp) + v(xbank.xs13.sn) - abs(v(xbank.xs13.sp) - v(xbank.xs13.sn)))/2
+let pb = (v(xbank.xs13.xp) + v(xbank.xs13.xn) - abs(v(xbank.xs13.xp) - v(xbank.xs13.xn)))/2
+let pre13 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs14.sp) + v(xbank.xs14.sn) - abs(v(xbank.xs14.sp) - v(xbank.xs14.sn)))/2
+let pb = (v(xbank.xs14.xp) + v(xbank.xs14.xn) - abs(v(xbank.xs14.xp) - v(xbank.xs14.xn)))/2
+let pre14 = (pa + pb - abs(pa - pb))/2
+let pa = (v(xbank.xs15.sp) + v(xbank.xs15.sn) - abs(v(xbank.xs15.sp) - v(xbank.xs15.sn)))/2
+let pb = (v(xbank.xs15.xp) + v(xbank.xs15.xn) - abs(v(xbank.xs15.xp) - v(xbank.xs15.xn)))/2
+let pre15 = (pa + pb - abs(pa - pb))/2
+wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node cer out lx iload en run code4 code3 code2 code1 code0 done dec
 .endc
+
+* every device of the IP, written by the build step from the netlists
+.include build/stress/clock.ctl
 .end
