@@ -100,5 +100,85 @@ Clamp polarity slip not caught by the function rows
 
 A planted fault that feeds the S1 output stage from the wrong pre-driver stage left
 the clock between 0.68 and 0.80 Vdd, and the sixteen slicers still decided every bit
-correctly, so function_typical does not catch it. It stays as a listed miss; the
-clock-shape rows, not the function rows, are the ones that see such a slip.
+correctly, so function_typical did not catch it. The slicer data is now +-5 mV, and a
+phase counts as an error unless the lowest of each slicer's four precharged nodes
+reaches 0.9 of its supply in the low phase before it: with the patch the handset bench
+counts 80 errors at tt, and none without it (``signoff sim ... handset --corner tt``).
+
+Wait one logic clock short
+--------------------------
+
+The first version of ``rtl/sadrim_cal.sv`` left the wait when its counter reached 11.
+Since the first logic clock edge already counts, RESEN rose 44.6 ns after RSTN in a
+plain Icarus run (CKCAL at 500 MHz, DEC from a model that is high below a target
+code), not 48 ns. The wait now ends when the counter reaches 12, and the same run
+gives RESEN 48.6 ns and DONE 148.6 ns after RSTN, with the expected code for every
+target from 0 to 32.
+
+Logic unknown through the first wake
+------------------------------------
+
+In the first double-wake run of the clock bench (tt, schematic, ``signoff sim ...
+clock --corner tt --out /tmp/rtl/full1``) the logic never left its wait in the first
+wake: RESEN, CMPEN and CODE stayed low until EN fell at 206 ns. The second wake ran
+the whole search (RESEN at 275.5 ns, DONE 149.4 ns after EN). RSTN is low from the
+operating point on, and Icarus takes that level without an edge, so no flip-flop saw
+its asynchronous reset. CKCAL is stopped while RSTN is low, so the divider stayed
+unknown and the logic never clocked. The waves did not show it, because Icarus hands
+an unknown output to the dac_bridge as 0 (seen in a probe deck whose flip-flop read
+0 at the bridge while a flag computed in Verilog reported it unknown).
+
+Fixed in the bench by a power-on pulse that holds the logic's RSTN high for the first
+1 ns (an XSPICE OR of RSTN and the pulse), so that the reset gets its falling edge
+before EN. In the next run (``/tmp/rtl/full2``) both wakes searched, and DONE rose
+149.35 ns after EN in each. The logic's reset test in Icarus must drive the same
+edge, and must test for unknowns inside Verilog, since the bridges hide them.
+
+Search ends at code 0 with the first-cut circuits
+-------------------------------------------------
+
+With the first-cut analog blocks, DEC stayed at 0 V through all five search steps of
+both wakes (``/tmp/rtl/full2``), so every trial bit was cleared and the offset of 4
+saturated at code 0. A short run of the first search step with the comparator nodes
+written out (``/tmp/rtl/dbg1``, 80 ns) showed OUT swinging only between 0.66 and
+1.23 V in the search, the holds and the strobe firing, held samples A and B within
+about 10 mV of each other, and the StrongARM outputs falling no lower than 1.23 and
+1.43 V, so the latch never set. The cause lies in the search timing or the
+comparator and is not analysed here.
+
+Clock bench over its CPU budget with both wakes
+-----------------------------------------------
+
+The clock bench now simulates 402 ns (two wakes of 150 ns calibration each, 62 ns of
+run after the first, a 20 ns power-down, 16 ns of run after the second). At tt it
+took 8.0 min of CPU on a quiet machine (``/tmp/rtl/full2``, 396 ns) and 14.3 min
+while other simulations shared the machine (``/tmp/rtl/final``). The time points are
+spread evenly, 110 to 122 per ns in every mode, power-down included, so the cost
+follows the simulated time. A 20 ps step cap in place of the default 10 ps
+(``/tmp/rtl/tmax20``) took 14 % fewer points but only 13.5 min of CPU under the same
+load, and moved the edges by less than 1 ps and the energy by 0.02 %; we kept the
+default.
+
+Comparator offset from the latch
+--------------------------------
+
+With the offset bench's ramp widened to +-50 mV the first comparator gave 9.96 mV
+sigma over 30 samples at tt, against 8 mV. A first try lengthened the latch devices to
+0.3 um and the input pair to 20/0.3 um: the comparator then never settled within its
+strobe, and every sample showed a band of mixed decisions 98 to 100 mV wide. The latch
+pair was widened instead, at 0.15 um (8 um NMOS, 10 um PMOS, 2 um precharge and
+equalizer): 5.42 mV sigma, samples from -8 to 12.8 mV (``signoff sim ... offset
+--corner tt``, schematic).
+
+Comparator offset from its first layout
+---------------------------------------
+
+The first drawn comparator, one row of single-finger devices with metal3 channels,
+passed DRC and LVS but decided the same way at every step of the offset ramp after
+extraction. The hold nodes A and B had 35 fF of coupling between them, as their tracks
+ran side by side the length of the row. With tracks ordered so that A and B lie next
+to the devices with the supplies between them and the StrongARM's nodes, and wide
+devices in fewer units, the coupling fell to 3 fF, but one hold still took about 1 fF
+more from the strobe clock than the other, which at 35 fF of hold and a 1.8 V clock is
+tens of millivolts: a single run gave 36 mV (``signoff sim
+signoff/sadrim_comparator.toml offset --corner tt --samples 0``, extracted).
