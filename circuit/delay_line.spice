@@ -1,4 +1,4 @@
-.subckt delay_line IN CODE4 CODE3 CODE2 CODE1 CODE0 EN OUT TAP VDD VSS
+.subckt delay_line IN INB CODE4 CODE3 CODE2 CODE1 CODE0 EN OUT TAP VDD VSS
 
 * ENABLE INVERTER
 xeninvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,74 +59,73 @@ xdecap VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xoffbias VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42 um: static, minimum
 xoffx2 X2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42 um: holds X2 low, its level with IN low
+* 0.42 um: holds X2 low, its level with INB high
 xdummyx1 X1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of the X2 pull, for equal loads on X1 and X2
 
-* INPUT INVERTER
-xinbn INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: as the pull-up predriver in delay
-xinbp INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 um: twice the NMOS
-
 * STARVED STAGES
-* Only falls are starved. X1 falls after a rise of IN and X2 after a fall, through equal
-* stages, so both edges take the same starved time.
-xs1p X1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* 0.7 um: fast rise
-xs1n X1 IN N1 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* Only falls are starved. X1 falls after a rise of IN and X2 after a rise of INB, through
+* equal stages, so both edges take the same starved time.
+xs1p X1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.18 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* 0.7 um: fast rise; 0.18 um long, off across the full supply in power-down
+xs1n X1 IN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.7 um: small drop at the starving current
-xs1st N1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* 1.2 um: sets the code-0 delay
-xr1n Y1 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.5 um: restores the slow fall
-xr1p Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: twice the NMOS
-xs2p X2 INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs1st N1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: sets the code-0 delay, 700 ps at code 31
+xs2p X2 INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.18 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * as stage 1
-xs2n X2 INB N2 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs2n X2 INB N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * as stage 1
-xs2st N2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xs2st N2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * as stage 1
-xr2n Y2 X2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* as stage 1
-xr2p Y2R X2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* as stage 1
-* The rise of Y2 is slowed by the delay of PU, which follows Y1 only
-xry2 Y2R Y2 VSS sky130_fd_pr__res_high_po w=0.35 l=3
-* 3 um: RC with the driver gates, equal to the PU stage
 
-* PULL-UP PREDRIVER
-xpun PU Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: as the input inverter in delay
-xpup PU Y1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RESTORING STAGES
+* The slow starved ramps meet only these equal stages and the equal set and reset
+* devices behind them, so the code moves both edges alike.
+xy1n Y1 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5 um: the load that sets the starved time with the starving device
+xy1p Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: twice the NMOS; 0.18 um long, off across the full supply in power-down
+xy2n Y2 X2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* as stage 1
+xy2p Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* as stage 1
+
+* TAP LATCH
+* Y1 pulls QB down and Y2 pulls Q down, each for less than half a cycle. TAP follows QB,
+* so the falling path takes one latch stage more, which INB takes back: it leads IN by
+* one inverter.
+xset QB Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: overrides the latch's 0.84 um PMOS at once
+xreset Q Y2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: as the set device
+xqn Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42 um: minimum
+xqp Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.84 um: twice the NMOS; 0.18 um long, Q rests low in power-down
+xqbn QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42 um: minimum
+xqbp QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.84 um: twice the NMOS
+xtapn TAP QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* 0.7 um: TAP takes about 7 fF
+xtapp TAP QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* 1.4 um: twice the NMOS; 0.18 um long, TAP rests low in power-down
+xqdn QD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* 0.7 um: copy of the TAP stage, so that Q and QB carry equal loads
+xqdp QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* 1.4 um: as the TAP stage
+xtapdn TAPD TAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* 0.7 um: the output stage takes about 6 fF
+xtapdp TAPD TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * 2 um: twice the NMOS
 
-* OUTPUTS
-* Each output is high from the fall of PU until Y2 rises. IN holds it while PU and Y2
-* are both back at rest, so no output floats between the two starved events.
-* OUT takes PU and Y2 through equal resistors, which set the tap lead.
-xrleadp PU PUD VSS sky130_fd_pr__res_high_po w=0.35 l=12
-* 12 um: sets the lead of the rising edge with the driver gates
-xrleadn Y2 Y2D VSS sky130_fd_pr__res_high_po w=0.35 l=19
-* 19 um: sets the lead of the falling edge
-xtapp TAP PU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 um: 10 fF load
-xtapholdp TAPH IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/0.5: holds the level only, weak against the driver
-xtapholdpy TAP Y2 TAPH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtapn TAP PU TAPS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1.5 um: in series, 10 fF load
-xtapny TAPS Y2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1.5 um: as the series device
-xtapholdn TAPS IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/0.5: as the PMOS holder
-xoutp OUT PUD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutholdp OUTH IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutholdpy OUT Y2D OUTH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn OUT PUD OUTS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xoutny OUTS Y2D VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xoutholdn OUTS IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* OUTPUT
+* OUT follows TAP through two inverters, so TAP leads by two stage delays.
+xoutn OUT TAPD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: REFD takes about 25 fF
+xoutp OUT TAPD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3 um: as fast as the NMOS at 0.18 um; 0.18 um long, OUT rests low in power-down
 
 * WIRE ESTIMATES
 cw_enb ENB VSS 1f
@@ -137,21 +136,15 @@ cw_r3 R3 VSS 0.5f
 cw_r4 R4 VSS 0.5f
 cw_r5 R5 VSS 0.5f
 cw_vbn VBN VSS 2f
-cw_inb INB VSS 0.5f
 cw_x1 X1 VSS 0.5f
 cw_n1 N1 VSS 0.2f
 cw_y1 Y1 VSS 0.5f
 cw_x2 X2 VSS 0.5f
 cw_n2 N2 VSS 0.2f
 cw_y2 Y2 VSS 0.5f
-cw_pu PU VSS 0.5f
-cw_pud PUD VSS 0.5f
-cw_y2d Y2D VSS 0.5f
-cw_y2r Y2R VSS 0.3f
-cw_taph TAPH VSS 0.2f
-cw_taps TAPS VSS 0.3f
-cw_outh OUTH VSS 0.2f
-cw_outs OUTS VSS 0.3f
+cw_q Q VSS 0.3f
+cw_qb QB VSS 0.3f
+cw_tapd TAPD VSS 0.3f
 cw_vbn_1 VBN_1 VSS 0.05f
 cw_vbn_2 VBN_2 VSS 0.05f
 cw_vbn_3 VBN_3 VSS 0.05f

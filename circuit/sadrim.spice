@@ -1,6 +1,6 @@
 .subckt sadrim VDD VDDA VSS EN REF CODE4 CODE3 CODE2 CODE1 CODE0 RESEN CMPEN CKCAL DEC RSTN OUT LX CER
-xtim EN REF REFD RESEN CMPEN REFI ENDL ENI RSTN FAST S3ON RAILHI S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS timing
-xdl REFI CODE4 CODE3 CODE2 CODE1 CODE0 ENDL REFD TAP VDD VSS delay_line
+xtim EN REF REFD TAP RESEN CMPEN REFI REFIB ENDL ENI RSTN FAST S3ON RAILHI S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS timing
+xdl REFI REFIB CODE4 CODE3 CODE2 CODE1 CODE0 ENDL REFD TAP VDD VSS delay_line
 xs3 OUT LX CER S3ON RAILHI FW VDD VSS s3_switch
 xcl OUT S1ON S2ON VDD VDD VSS clamp
 xpc CER ENI FAST VDDA VSS precharge
@@ -14,6 +14,7 @@ cwcer CER VSS 10f
 cwrefd REFD VSS 3f
 cwtap TAP VSS 3f
 cwrefi REFI VSS 3f
+cwrefib REFIB VSS 3f
 cws3 S3ON VSS 4f
 cws1 S1ON VSS 3f
 cws2 S2ON VSS 3f

@@ -1,38 +1,38 @@
-.subckt timing_inv A Y VDD VSS wn=1 wp=2 l=0.15
+.subckt timing_inv A Y VDD VSS wn=1 wp=2 l=0.15 lp=0.15
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_inv
 
-.subckt timing_nand2 A B Y VDD VSS
-xn1 Y A M VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt timing_nand2 A B Y VDD VSS wn=0.42 wp=0.84
+xn1 Y A M VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 M B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_nand2
 
-.subckt timing_nand3 A B C Y VDD VSS
-xn1 Y A M1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2 M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn3 M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt timing_nand3 A B C Y VDD VSS wn=3 wp=2
+xn1 Y A M1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 M1 B M2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn3 M2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_nand3
 
-.subckt timing_nor2 A B Y VDD VSS
-xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 Y A M VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 M B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt timing_nor2 A B Y VDD VSS wn=0.42 wp=0.84 lp=0.15
+xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 Y A M VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 M B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_nor2
 
-.subckt timing_nor3 A B C Y VDD VSS
-xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn3 Y C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 Y A M1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xp2 M1 B M2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xp3 M2 C VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+.subckt timing_nor3 A B C Y VDD VSS wn=0.42 wp=0.84
+xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn3 Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 Y A M1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 M1 B M2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp3 M2 C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_nor3
 
 .subckt timing_xor2 A B Y VDD VSS
@@ -50,66 +50,99 @@ xp3 Y A M4 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xp4 M4 BB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends timing_xor2
 
-.subckt timing_mux2n A B S Y VDD VSS
-xis SB S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xjs SB S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xta M SB A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xua M S A VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtb M S B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub M SB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1 Y M VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xj1 Y M VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt timing_mux2n A B S Y VDD VSS wn=0.42 wp=0.84
+xis SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xjs SB S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xta M SB A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xua M S A VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtb M S B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xub M SB B VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1 Y M VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xj1 Y M VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_mux2n
 
-.subckt timing_latch D G Y VDD VSS
-xig GB G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xjg GB G VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1 X GB D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu1 X G D VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1 QB X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xj1 QB X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi2 XF QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xj2 XF QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xt2 X G XF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xu2 X GB XF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi3 Y QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xj3 Y QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* transparent while G is low; GB is G's complement
+.subckt timing_latch D G GB Y VDD VSS
+xt1 X GB D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu1 X G D VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1 QB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xj1 QB X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi2 XF QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xj2 XF QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt2 X G XF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2 X GB XF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3 Y QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xj3 Y QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_latch
 
-.subckt timing_dff D CK Y VDD VSS
-xck CK CKB VDD VSS timing_inv
-xm D CK M VDD VSS timing_latch
-xs M CKB Y VDD VSS timing_latch
-.ends timing_dff
+* CLR high clears both latches through their keepers, without a fight
+.subckt timing_dffr D CK CLR Y VDD VSS
+xic CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xjc CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmt1 XM CKB D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmu1 XM CK D VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi1 QBM XM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmj1 QBM XM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmf1 XFM QBM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf2 XFM CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf3 XFM QBM XFMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf4 XFMP CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt2 XM CK XFM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmu2 XM CKB XFM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi2 YM QBM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmj2 YM QBM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xst1 XS CK YM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu1 XS CKB YM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsi1 QBS XS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsj1 QBS XS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf1 XFS QBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsf2 XFS CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsf3 XFS QBS XFSP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsf4 XFSP CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst2 XS CKB XFS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu2 XS CK XFS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi2 Y QBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsj2 Y QBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends timing_dffr
 
-.subckt timing EN REF REFD RESEN CMPEN REFI ENDL ENI RSTN FAST S3ON RAILHI S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
+.subckt timing EN REF REFD TAP RESEN CMPEN R RB ENDL ENI RSTN FAST S3ON RAILHI S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
 
 * ENABLE RETIMING
 * EN rises into ENI at once, but falls only at a rising edge of REFD, when REF and
-* REFD agree and no edge is in flight. REF must run for the driver to power down.
-xenq EN REFD ENQ VDD VSS timing_dff
+* REFD agree and no edge is in flight.
+* The flop powers up in either state, and with REF stopped it never samples EN, so a
+* clear follows EN low after about 10 ns: long enough for the flop to have retimed the
+* fall of EN whenever REF runs.
+xenb EN ENB VDD VSS timing_inv wn=0.42 wp=0.84
+xendr ENB ENR VSS sky130_fd_pr__res_high_po w=0.35 l=215
+* 215 um: 200 kOhm, 10 ns on the capacitor
+xendc ENR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 5x5 um: 50 fF
+xenrb ENR ENRB VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xclr EN ENRB CLR VDD VSS timing_nor2
+xenq EN REFD CLR ENQ VDD VSS timing_dffr
 xeno EN ENQ ENIB VDD VSS timing_nor2
-xeni ENIB ENI VDD VSS timing_inv wn=2 wp=4
-xrst ENIB RSTN VDD VSS timing_inv wn=1 wp=2
+xeni ENIB ENI VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xrst ENIB RSTN VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 * line bias stays until REFD has fallen
 xend ENI REFD ENDB VDD VSS timing_nor2
-xendl ENDB ENDL VDD VSS timing_inv
+xendl ENDB ENDL VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * REF INPUT GATE
 * A NAND is the first gate on REF, so nothing toggles inside in power-down.
-* 2/2 um: about 8 fF at the pin
-xrg REF ENI RB VDD VSS timing_nand2
-xr RB R VDD VSS timing_inv wn=2 wp=4
-* 2/4 um: the line input takes about 8 fF
-xrefi RB REFI VDD VSS timing_inv wn=2 wp=4
+* 1/1 um: RB fans out to about 15 fF, the line among it
+xrg REF ENI RB VDD VSS timing_nand2 wn=1 wp=1
+* R is also the line's input. 1.5/3 um: it fans out to about 30 fF, the switch pulse
+* and the line among it
+xr RB R VDD VSS timing_inv wn=1.5 wp=3 lp=0.18
 
 * MODES
-xcmb CMPEN CMPENB VDD VSS timing_inv
-xrun ENI RESEN CMPENB RUNB VDD VSS timing_nand3
-xruni RUNB RUNE VDD VSS timing_inv
-xfst RESEN ENIB FAST VDD VSS timing_nor2
+xcmb CMPEN CMPENB VDD VSS timing_inv wn=0.42 wp=0.84
+xrun ENI RESEN CMPENB RUNB VDD VSS timing_nand3 wn=0.42 wp=0.84
+xruni RUNB RUNE VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xfst RESEN ENIB FAST VDD VSS timing_nor2 lp=0.18
 xcmp CMPEN ENI CMPEB VDD VSS timing_nand2
-xcmpe CMPEB CMPE VDD VSS timing_inv wn=2 wp=4
+xcmpe CMPEB CMPE VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * S3 PULSE
 * The pulse starts from R two stages late, which takes about 70 ps off its width, so
@@ -122,16 +155,17 @@ xs3a X RESEN ENI S3B VDD VSS timing_nand3
 xs3 S3B S3ON VDD VSS timing_inv wn=3 wp=6
 xrh R RAILHI VDD VSS timing_inv wn=1 wp=2
 
+
 * FREEWHEEL
 * It closes only well after the switch has opened: a 0.5 um long chain of about 250 ps
 * keeps it from shorting OUT to CER through the switch at release.
 * frozen in run mode, where the freewheel stays open
 xfd1 S3ON RUNB F1 VDD VSS timing_nand2
-xfd2 F1 F2 VDD VSS timing_inv wn=0.5 wp=1 l=0.5
-xfd3 F2 F3 VDD VSS timing_inv wn=0.5 wp=1 l=0.5
-xfd4 F3 S3OND VDD VSS timing_inv wn=0.5 wp=1 l=0.5
+xfd2 F1 F2 VDD VSS timing_inv wn=0.5 wp=1 l=0.5 lp=0.5
+xfd3 F2 F3 VDD VSS timing_inv wn=0.5 wp=1 l=0.5 lp=0.5
+xfd4 F3 S3OND VDD VSS timing_inv wn=0.5 wp=1 l=0.5 lp=0.5
 xfw S3ON S3OND RUNE FWB VDD VSS timing_nor3
-xfwb FWB FWI VDD VSS timing_inv
+xfwb FWB FWI VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 * 2/4 um: the freewheel gates take about 25 fF
 xfwo FWI FW VDD VSS timing_inv wn=2 wp=4
 
@@ -141,37 +175,45 @@ xfwo FWI FW VDD VSS timing_inv wn=2 wp=4
 * strobe, then the closing clamp.
 * frozen outside the search
 xq1 REFD CMPE Q1 VDD VSS timing_nand2
-xq2 Q1 Q2 VDD VSS timing_inv
-xq3 Q2 Q3 VDD VSS timing_inv
-xq4 Q3 DA VDD VSS timing_inv
-xq5 DA Q5 VDD VSS timing_inv
-xq6 Q5 DB VDD VSS timing_inv
-xq7 DB Q7 VDD VSS timing_inv
-xq8 Q7 DS VDD VSS timing_inv
-xq9 DS Q9 VDD VSS timing_inv
-xq10 Q9 DW VDD VSS timing_inv
-xha R DA CMPE HAB VDD VSS timing_nand3
-xhao HAB HOLDA VDD VSS timing_inv wn=2 wp=4
-xhb R DB CMPE HBB VDD VSS timing_nand3
-xhbo HBB HOLDB VDD VSS timing_inv wn=2 wp=4
-xst R DS CMPE STB VDD VSS timing_nand3
-xsto STB STROBE VDD VSS timing_inv wn=2 wp=4
+xq2 Q1 Q2 VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xq3 Q2 Q3 VDD VSS timing_inv wn=0.42 wp=0.84
+xq4 Q3 DA VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xq5 DA Q5 VDD VSS timing_inv wn=0.42 wp=0.84
+xq6 Q5 DB VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xq7 DB Q7 VDD VSS timing_inv wn=0.42 wp=0.84
+xq8 Q7 DS VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xq9 DS Q9 VDD VSS timing_inv wn=0.42 wp=0.84
+xq10 Q9 DW VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+* R reaches the holds through a gate of its own, so it loads R with one input only
+xrs R CMPE RSB VDD VSS timing_nand2
+xrsi RSB RS VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xha RS DA HAB VDD VSS timing_nand2
+* 1/2 um, 0.18 long: holds and strobe take about 10 fF each; each output rests low
+xhao HAB HOLDA VDD VSS timing_inv wn=1 wp=2 lp=0.18
+xhb RS DB HBB VDD VSS timing_nand2
+xhbo HBB HOLDB VDD VSS timing_inv wn=1 wp=2 lp=0.18
+xst RS DS STB VDD VSS timing_nand2
+xsto STB STROBE VDD VSS timing_inv wn=1 wp=2 lp=0.18
 
 * CLAMP DRIVES
-* Run and wait close the clamp from REFD: the switch takes about 300 ps from REFD to
-* its release and the clamp about 200 ps, so the clamp lands some 90 ps ahead of the
-* release. The search closes it only after the strobe.
-xcm REFD DW CMPEN CB VDD VSS timing_mux2n
-xs1 RB CB ENIB S1ON VDD VSS timing_nor3
+* Run and wait close the clamp from the line's tap, ahead of REFD; the search closes
+* it only after the strobe.
+* 1/2 um output: CB fans out to about 8 fF
+xcm TAP DW CMPEN CB VDD VSS timing_mux2n wn=1 wp=2
+* 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
+xs1 RB CB ENIB S1ON VDD VSS timing_nor3 wp=3
 xce CB ENIB CE VDD VSS timing_nor2
-xs2 R CE S2ON VDD VSS timing_nor2
+* 1.5 um PMOS in two: S2 closes about 70 ps sooner after TAP than S1, since the falling
+* release of this switch comes later after REFD than the rising one
+xs2 R CE S2ON VDD VSS timing_nor2 wp=1.5
 
 * CALIBRATION CLOCK
 * The enable is latched while R is low, so CKCAL never carries a short pulse; it stops
-* in run mode and in power-down.
+* in run mode and in power-down. The latch takes RB as its clock's complement, so
+* nothing inside it toggles in run mode.
 xcke RUNB ENI CKEB VDD VSS timing_nand2
-xckl CKEB R CKLB VDD VSS timing_latch
-xcko RB CKLB CKCAL VDD VSS timing_nor2
+xckl CKEB R RB CKLB VDD VSS timing_latch
+xcko RB CKLB CKCAL VDD VSS timing_nor2 lp=0.18
 
 * WIRE ESTIMATES
 cwr R VSS 5f
@@ -187,4 +229,5 @@ cwdw DW VSS 1f
 cws3ond S3OND VSS 1f
 cwrune RUNE VSS 2f
 cwcmpe CMPE VSS 3f
+cwenr ENR VSS 1f
 .ends timing

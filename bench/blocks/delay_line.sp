@@ -9,12 +9,17 @@ delay line bench: delay against code, tap lead, energy and power-down current
 vline vddline 0 {vdd}
 vaux vaux 0 {vdd}
 
-* INPUT THROUGH AN INVERTER
-* 500 MHz, 50 ps edges, 50 Ohm; IN starts low and rises at 1 ns
-vref ref 0 pulse({vdd} {vdd*(1-clock)} 1n 50p 50p 0.95n 2n)
+* INPUT THROUGH TWO INVERTERS
+* 500 MHz, 50 ps edges, 50 Ohm; IN starts low and rises at 1 ns, INB one inverter ahead
+* as in the timing block
+vref ref 0 pulse(0 {vdd*clock} 1n 50p 50p 0.95n 2n)
 rref ref refin 50
-xinn in refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinp in refin vaux vaux sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinbn inb refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinbp inb refin vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn in inb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinp in inb vaux vaux sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cwin in 0 10f
+cwinb inb 0 5f
 
 * ENABLE THROUGH TWO INVERTERS
 ven ensrc 0 pwl(0 {vdd} {toff} {vdd} {toff+50p} 0)
@@ -36,7 +41,7 @@ rc3 cs3 code3 1k
 rc4 cs4 code4 1k
 
 * DEVICE UNDER TEST
-xline in code4 code3 code2 code1 code0 en out tap vddline 0 delay_line
+xline in inb code4 code3 code2 code1 code0 en out tap vddline 0 delay_line
 
 * LOADS
 * one inverter of about 10 fF input each
@@ -50,7 +55,7 @@ cloadout outb 0 5f
 cloadtap tapb 0 5f
 
 .control
-save in out tap vddline i(vline)
+save in inb out tap vddline i(vline)
 setplot new
 set results = $curplot
 let rise = vector(32)
