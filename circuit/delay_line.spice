@@ -11,8 +11,8 @@ xeninvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * Each segment is shorted by a PMOS switch whose gate is its code bit; the least
 * significant segments sit at the top of the string, where the switches see the
 * most gate drive.
-xpen RTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: 20 mV drop at the code-0 current
+xpen RTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: 20 mV drop at the code-0 current; 0.18 um long, off across the string in power-down
 xr0 RTOP R1 VSS sky130_fd_pr__res_high_po w=0.35 l=280
 * 280 um: one unit, 260.9 kOhm
 xr1 R1 R2 VSS sky130_fd_pr__res_high_po w=0.35 l=560.98

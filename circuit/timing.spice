@@ -155,7 +155,6 @@ xs3a X RESEN ENI S3B VDD VSS timing_nand3
 xs3 S3B S3ON VDD VSS timing_inv wn=3 wp=6
 xrh R RAILHI VDD VSS timing_inv wn=1 wp=2
 
-
 * FREEWHEEL
 * It closes only well after the switch has opened: a 0.5 um long chain of about 250 ps
 * keeps it from shorting OUT to CER through the switch at release.
@@ -174,26 +173,29 @@ xfwo FWI FW VDD VSS timing_inv wn=2 wp=4
 * its taps track it over corners: A 50 ps before the release, B just after, then the
 * strobe, then the closing clamp.
 * frozen outside the search
-xq1 REFD CMPE Q1 VDD VSS timing_nand2
-xq2 Q1 Q2 VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
-xq3 Q2 Q3 VDD VSS timing_inv wn=0.42 wp=0.84
-xq4 Q3 DA VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
-xq5 DA Q5 VDD VSS timing_inv wn=0.42 wp=0.84
-xq6 Q5 DB VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
-xq7 DB Q7 VDD VSS timing_inv wn=0.42 wp=0.84
-xq8 Q7 DS VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
-xq9 DS Q9 VDD VSS timing_inv wn=0.42 wp=0.84
-xq10 Q9 DW VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+* 1/2 um as the path it copies; each stage whose output rests low in power-down has a
+* 0.18 um PMOS
+xq1 REFD CMPE Q1 VDD VSS timing_nand2 wn=2 wp=2
+xq2 Q1 Q2 VDD VSS timing_inv lp=0.18
+xq3 Q2 Q3 VDD VSS timing_inv
+xq4 Q3 DA VDD VSS timing_inv lp=0.18
+xq5 DA Q5 VDD VSS timing_inv
+xq6 Q5 DB VDD VSS timing_inv lp=0.18
+xq7 DB Q7 VDD VSS timing_inv
+xq8 Q7 DS VDD VSS timing_inv lp=0.18
+xq9 DS Q9 VDD VSS timing_inv
+xq10 Q9 DW VDD VSS timing_inv lp=0.18
 * R reaches the holds through a gate of its own, so it loads R with one input only
 xrs R CMPE RSB VDD VSS timing_nand2
 xrsi RSB RS VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
-xha RS DA HAB VDD VSS timing_nand2
-* 1/2 um, 0.18 long: holds and strobe take about 10 fF each; each output rests low
-xhao HAB HOLDA VDD VSS timing_inv wn=1 wp=2 lp=0.18
-xhb RS DB HBB VDD VSS timing_nand2
-xhbo HBB HOLDB VDD VSS timing_inv wn=1 wp=2 lp=0.18
-xst RS DS STB VDD VSS timing_nand2
-xsto STB STROBE VDD VSS timing_inv wn=1 wp=2 lp=0.18
+* 2/2 um NANDs and 2/4 um outputs: the holds and the strobe take about 15 fF each;
+* each output rests low in power-down
+xha RS DA HAB VDD VSS timing_nand2 wn=2 wp=2
+xhao HAB HOLDA VDD VSS timing_inv wn=2 wp=4 lp=0.18
+xhb RS DB HBB VDD VSS timing_nand2 wn=2 wp=2
+xhbo HBB HOLDB VDD VSS timing_inv wn=2 wp=4 lp=0.18
+xst RS DS STB VDD VSS timing_nand2 wn=2 wp=2
+xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 
 * CLAMP DRIVES
 * Run and wait close the clamp from the line's tap, ahead of REFD; the search closes
@@ -203,9 +205,10 @@ xcm TAP DW CMPEN CB VDD VSS timing_mux2n wn=1 wp=2
 * 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
 xs1 RB CB ENIB S1ON VDD VSS timing_nor3 wp=3
 xce CB ENIB CE VDD VSS timing_nor2
-* 1.5 um PMOS in two: S2 closes about 70 ps sooner after TAP than S1, since the falling
-* release of this switch comes later after REFD than the rising one
-xs2 R CE S2ON VDD VSS timing_nor2 wp=1.5
+* 1.1 um PMOS in two: S2 closes about 50 ps sooner after TAP than S1, since the falling
+* release of this switch comes about 150 ps later after REFD than the rising one; this
+* split holds C_ER at Vdd/2
+xs2 R CE S2ON VDD VSS timing_nor2 wp=1.1
 
 * CALIBRATION CLOCK
 * The enable is latched while R is low, so CKCAL never carries a short pulse; it stops
