@@ -14,12 +14,12 @@ xa2n A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 xa2p A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 3 um: twice the NMOS; 0.18 um long, off across the full supply in power-down
 xa3n G1 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 5 um: closes S1 in about 40 ps
+* 5 um: closes S1 in about 50 ps
 xa3p G1 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 10 um: opens S1 in about 40 ps
+* 10 um: opens S1 in about 50 ps
 
 * S2, NMOS TO VSS
-* 9 um: S1's on-resistance, 82 Ohm at tt and 110 Ohm at ss and 85 C
+* 9 um: about S1's on-resistance, 91 Ohm at tt and 122 Ohm at ss and 85 C
 xs2 OUT G2 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.31 as=2.61 pd=5.08 ps=10.2
 * two stages taper 1, 3.5 to the 20 fF gate
 xb1n B1 S2ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

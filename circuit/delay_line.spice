@@ -69,9 +69,9 @@ xdummyx1 X1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xs1p X1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.18 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * 0.7 um: fast rise; 0.18 um long, off across the full supply in power-down
 xs1n X1 IN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.7 um: small drop at the starving current
+* 1 um: small drop at the starving current, so the input edge hardly moves the delay
 xs1st N1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: sets the code-0 delay, 700 ps at code 31
+* 1 um: sets the code-0 delay, and 880 ps at code 31
 xs2p X2 INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.18 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * as stage 1
 xs2n X2 INB N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,7 +106,7 @@ xqp Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.
 xqbn QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42 um: minimum
 xqbp QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 0.84 um: twice the NMOS
+* 0.84 um, 0.18 um long as xqp: set and reset fight equal devices
 xtapn TAP QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * 0.7 um: TAP takes about 7 fF
 xtapp TAP QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
@@ -118,7 +118,7 @@ xqdp QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38
 xtapdn TAPD TAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * 0.7 um: the output stage takes about 6 fF
 xtapdp TAPD TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* 2 um: twice the NMOS
+* 1.4 um: twice the NMOS
 
 * OUTPUT
 * OUT follows TAP through two inverters, so TAP leads by two stage delays.
