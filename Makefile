@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
-.PHONY: build split check test signoff pending handset sweep clean
+.PHONY: build split check test signoff pending handset sweep s3_sweep clean
 
 # BUILD
 CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
@@ -40,6 +40,14 @@ handset:
 sweep:
 	signoff sim signoff/sadrim.toml handset --corner tt --at code=$(CODES) --out build/sweep
 	$(PYTHON) tools/plot_sweep.py build/sweep/spec/handset doc/energy_code_tt.png
+
+# S3 WIDTH SWEEP AT TYPICAL
+S3_WIDTHS ?= 20,24,28,32,36
+S3_CODE ?= 12
+
+s3_sweep:
+	$(PYTHON) tools/s3_sweep.py --widths $(S3_WIDTHS) --code $(S3_CODE) --out build/s3_sweep
+	$(PYTHON) tools/plot_s3_sweep.py build/s3_sweep/sweep.csv build/s3_sweep.png
 
 clean:
 	rm -rf build

@@ -1,102 +1,58 @@
-.subckt s3_switch OUT LX CER ON RAILHI FW VDD VSS
-
-* INPUT BUFFER
-* 2/4 then 8/18 um: ON fans out to about 70 fF of gates
-* The wide PMOS here and in xbu are 0.18 um long: both sit off across the full supply in
-* power-down, where a 0.15 um PMOS leaks 36 nA/um at ff and 85 C.
-xb1n ONX ON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1p ONX ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb2n ONI ONX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xb2p ONI ONX VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.6 as=5.2 pd=9.6 ps=19.2
+.subckt s3_switch OUT LX CER ON FW VDD VSS w=24
 
 * MAIN SWITCH
-* 60 um: 17 Ohm with 1.5 V of boost at tt, 24 Ohm at ss and 85 C
-xmn LX G OUT VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.2 pd=33.5 ps=39.1
-* 20 um: helps near the top of the swing, where the boost runs out
-xmp LX GP OUT VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.2 ps=16.7
-* 4/8 um: 25 fF on GP
-xgpn GP ONI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpp GP ONI VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* w um: the energy optimum of gate charge against top-up, about 36 Ohm at tt with 1.5 V of boost
+xmn LX G OUT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=8 ad={0.145*w} as={0.181*w} pd={0.29*w+2.3} ps={0.36*w+2.9}
 
 * BOOT CAPACITOR
-* 0.89 pF: 8x the 110 fF of the main gate, 1.6 V of boost at 1.8 V
-xcb T B sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-* 10 um: recharges T between pulses; body on T, which rises above VDD
-xmp1 VDD G T T sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
-* 24 um: main gate up in about 30 ps
-xmp2 G P T T sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=13.2 ps=19.7
-* 0.5 um, 0.3 long: loses to xmnon at turn-on
+* 8x the main gate of 1.83 fF/um, at 2 fF/um2
+xcb T B sky130_fd_pr__cap_mim_m3_1 w={sqrt(7.3*w)-0.15} l={sqrt(7.3*w)-0.15}
+* w/2.5: refills T to within 3 % of VDD in the 350 ps between pulses; body on T, which
+* rises above VDD
+xmp1 VDD G T T sky130_fd_pr__pfet_01v8 w={w/2.5} l=0.15 nf=2 ad={0.058*w} as={0.116*w} pd={w/2.5+0.6} ps={w/1.25+1.2}
+* w/3.5: shares T onto the gate in about 30 ps; 0.18 um long, since it stands off the
+* full supply from T to G in power-down
+xmp2 G P T T sky130_fd_pr__pfet_01v8 w={w/3.5} l=0.18 nf=2 ad={0.042*w} as={0.083*w} pd={w/3.5+0.6} ps={w/1.75+1.2}
+* 0.5 um, 0.3 long: holds xmp2 off between pulses while T stands above VDD
 xmp3 P G T T sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 3 um: starts turn-on by pulling P to the bottom plate
-xmnon P ONI B VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 1 um: keeps P on the bottom plate once it is lifted above VDD - Vt
-xmnp P G B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 um: opens xmp2 at release once T is back under VDD + Vt
-xmpu P ONI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um: pulls P to the bottom plate at the start of the pulse, as ONB lets go of X
+xmnon P ON B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5 um, 0.3 long: keeps P on the plate above VDD - Vt, and loses to xmpu at release
+xmnp P G B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 um: opens xmp2 at release once the plate has pulled T under VDD + Vt
+xmpu P ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* GATE RELEASE
-* 12 um each: main gate to ground in about 25 ps; the cascode keeps X below VDD - Vt
-xmc G VDD X VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
-xmd X MDG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
-* The release waits for OND, so the bottom plate has already pulled T back to VDD
-* and xmp1 does not return the boot charge to VDD.
-xmg1 MDG ONI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmg2 MDG OND VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmg3 MDG ONI MG VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmg4 MG OND VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* GATE DRIVE
+* X stands at VDD through the pulse and takes G to VDD - Vt through the cascode while T
+* shares onto it, which adds about 0.2 V to the boost; the cascode then sees at most
+* the boost. At release X falls one stage after ON, once xmpu has isolated T.
+* w/5: cascode of the gate pull-down
+xmc G VDD X VSS sky130_fd_pr__nfet_01v8 w={w/5} l=0.15 ad={0.058*w} as={0.058*w} pd={w/2.5+0.6} ps={w/2.5+0.6}
+* w/7: G down in about 30 ps
+xxn X ONB VSS VSS sky130_fd_pr__nfet_01v8 w={w/7} l=0.15 ad={0.041*w} as={0.041*w} pd={w/3.5+0.6} ps={w/3.5+0.6}
+* w/10 at 0.18 um: off across the supply in power-down
+xxp X ONB VDD VDD sky130_fd_pr__pfet_01v8 w={w/10} l=0.18 ad={0.029*w} as={0.029*w} pd={w/5+0.6} ps={w/5+0.6}
 
 * BOTTOM PLATE SEQUENCE
-* The bottom plate stays on the rail that OUT sits on until the switch conducts, then
-* follows OUT through xtbn/xtbp. A falling-edge pulse lifts it to VDD only after the
-* main gate has risen, since xmp1 would otherwise drain the boot charge into VDD.
-* At release the plate is pulled to ground at once: T and the main gate fall with it,
-* which opens the switch at the end of a rising edge without waiting for xmc/xmd.
-* delay chain, about 35 ps a stage
-xd1n D1B ONI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1p D1B ONI VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2n OND D1B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2p OND D1B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xd3n D2B OND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3p D2B OND VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd4n ONDD D2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd4p ONDD D2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1n RAILLO RAILHI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1p RAILLO RAILHI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hold low unless ONI and OND
-xh1 HOLD ONI H1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh2 H1 OND VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh3 HOLD ONI VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xh4 HOLD OND VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* lift from OND until the plate follows OUT, falling-edge pulses only
-xl1 LIFTB RAILHI L1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 L1 ONI L2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl3 L2 OND L3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl4 L3 BONB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl5 LIFTB RAILHI VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl6 LIFTB ONI VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl7 LIFTB OND VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl8 LIFTB BONB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* follow OUT from OND on a rising edge, from ONDD after the lift on a falling one
-xk1 K OND K1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk2 K1 RAILLO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk3 K ONDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk4 K OND K2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk5 K RAILLO K2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk6 K2 ONDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ONX ends it one stage ahead of ONI
-xf1 BON ONX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf2 BON K VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf3 BON ONX F1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xf4 F1 K VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xf5n BONB BON VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xf5p BONB BON VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* 16 um (xbd) and 18 um at 0.18 um (xbu): bottom plate, and through the boot capacitor
-* T and G, moved in about 25 ps
-xbu B LIFTB VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.6 as=3.9 pd=11.2 ps=16.8
-xbd B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.7
-* 4/8 um: bottom plate tracks OUT within 10 ps
-xtbn B BON OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtbp B BONB OUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* The plate rests at ground and follows OUT through xtb and xtp once HOLD lets it go,
+* after the shared gate is up; on a falling edge that first lifts the plate to OUT.
+* At release xbd pulls the plate to ground, which takes G below OUT and opens the switch.
+* 1/2 um: lets go of X
+xon1n ONB ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon1p ONB ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold low once ON and X: the plate stays on ground until the gate is up, and returns
+* to it one stage after ON falls
+* 1.5/1.5 um: drives the plate switches
+xh1 HOLD ON H1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xh2 H1 X VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xh3 HOLD ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xh4 HOLD X VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* w/7: pulls the plate to ground at release in about 20 ps
+xbd B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w={w/7} l=0.15 ad={0.041*w} as={0.041*w} pd={w/3.5+0.6} ps={w/3.5+0.6}
+* w/7: plate follows OUT, gate on the boosted G
+xtb B G OUT VSS sky130_fd_pr__nfet_01v8 w={w/7} l=0.15 ad={0.041*w} as={0.041*w} pd={w/3.5+0.6} ps={w/3.5+0.6}
+* w/3.5: lifts the plate to OUT at the start of a falling edge in about 30 ps
+xtp B HOLD OUT VDD sky130_fd_pr__pfet_01v8 w={w/3.5} l=0.15 ad={0.042*w} as={0.042*w} pd={w/1.75+0.6} ps={w/1.75+0.6}
 
 * FREEWHEEL
 * 10/20 um: holds LX within about 0.7 V of CER with 4 mA left in the inductor
@@ -106,21 +62,12 @@ xfin FWB FW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xfip FWB FW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE ESTIMATES
-cwg G VSS 15f
-cwt T VSS 10f
-cwb B VSS 25f
+cwg G VSS {0.25e-15*w}
+cwt T VSS {0.3e-15*w}
+cwb B VSS {0.5e-15*w}
 cwp P VSS 2f
-cwgp GP VSS 5f
-cwx X VSS 2f
+cwx X VSS 3f
 cwlx LX VSS 20f
-cwoni ONI VSS 8f
-cwonx ONX VSS 2f
-cwmdg MDG VSS 3f
-cwond OND VSS 2f
-cwondd ONDD VSS 1f
-cwk K VSS 2f
-cwhold HOLD VSS 3f
-cwliftb LIFTB VSS 3f
-cwbon BON VSS 3f
-cwbonb BONB VSS 3f
+cwonb ONB VSS 4f
+cwhold HOLD VSS 2f
 .ends s3_switch

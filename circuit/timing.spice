@@ -112,15 +112,16 @@ xcmp CMPEN ENI CMPEB VDD VSS timing_nand2
 xcmpe CMPEB CMPE VDD VSS timing_inv wn=2 wp=4
 
 * S3 PULSE
-* The pulse starts from R two stages late, which takes about 70 ps off its width, so
-* the resonant half-cycle falls inside the line's range (code 2 at tt).
-xrd1 R RD1 VDD VSS timing_inv
-xrd2 RD1 RD VDD VSS timing_inv
-xx RD REFD X VDD VSS timing_xor2
+* The pulse takes REF through a NAND and an inverter of its own rather than R, which
+* stands about 150 ps behind REF under its load: the switch needs about 100 ps before its
+* gate is up, so the command comes early by that latency.
+* 2/2 um: about 8 fF more at the pin
+xrs REF ENI RSB VDD VSS timing_nand2
+xrsi RSB RS VDD VSS timing_inv
+xx RS REFD X VDD VSS timing_xor2
 xs3a X RESEN ENI S3B VDD VSS timing_nand3
-* 3/6 um: the switch input buffer takes about 10 fF
+* 3/6 um: the switch input takes about 15 fF
 xs3 S3B S3ON VDD VSS timing_inv wn=3 wp=6
-xrh R RAILHI VDD VSS timing_inv wn=1 wp=2
 
 * FREEWHEEL
 * It closes only well after the switch has opened: a 0.5 um long chain of about 250 ps
@@ -177,6 +178,8 @@ xcko RB CKLB CKCAL VDD VSS timing_nor2
 cwr R VSS 5f
 cwrb RB VSS 2f
 cwx X VSS 2f
+cwrsb RSB VSS 1f
+cwrs RS VSS 2f
 cweni ENI VSS 5f
 cwenib ENIB VSS 3f
 cwcb CB VSS 2f
