@@ -5,8 +5,9 @@
 xmn LX G OUT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=8 ad={0.145*w} as={0.181*w} pd={0.29*w+2.3} ps={0.36*w+2.9}
 
 * BOOT CAPACITOR
-* 8x the main gate of 1.83 fF/um, at 2 fF/um2
-xcb T B sky130_fd_pr__cap_mim_m3_1 w={sqrt(7.3*w)-0.15} l={sqrt(7.3*w)-0.15}
+* 10x the main gate of 1.83 fF/um, at 2 fF/um2: at 8x the share pulls T 0.35 V under
+* VDD, which forward-biases the drain of xmp1 into its well on T
+xcb T B sky130_fd_pr__cap_mim_m3_1 w={sqrt(9.15*w)-0.15} l={sqrt(9.15*w)-0.15}
 * w/2.5: refills T to within 3 % of VDD in the 350 ps between pulses; body on T, which
 * rises above VDD
 xmp1 VDD G T T sky130_fd_pr__pfet_01v8 w={w/2.5} l=0.15 nf=2 ad={0.058*w} as={0.116*w} pd={w/2.5+0.6} ps={w/1.25+1.2}
@@ -43,8 +44,8 @@ xon1p ONB ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * hold low once ON and X: the plate stays on ground until the gate is up, and returns
 * to it one stage after ON falls
 * 1.5/1.5 um: drives the plate switches
-xh1 HOLD ON H1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xh2 H1 X VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xh1 HOLD X H1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xh2 H1 ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xh3 HOLD ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xh4 HOLD X VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * w/7: pulls the plate to ground at release in about 20 ps
