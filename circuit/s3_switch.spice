@@ -1,17 +1,17 @@
 .subckt s3_switch OUT LX CER ON FW VDD VSS w=24
 
 * MAIN SWITCH
-* w um: the energy optimum of gate charge against top-up, about 36 Ohm at tt with 1.5 V of boost
+* w um, 24 by default: 57 Ohm at the rising current peak at tt, with 1.35 V of boost
 xmn LX G OUT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=8 ad={0.145*w} as={0.181*w} pd={0.29*w+2.3} ps={0.36*w+2.9}
 
 * BOOT CAPACITOR
 * 10x the main gate of 1.83 fF/um, at 2 fF/um2: at 8x the share pulls T 0.35 V under
 * VDD, which forward-biases the drain of xmp1 into its well on T
 xcb T B sky130_fd_pr__cap_mim_m3_1 w={sqrt(9.15*w)-0.15} l={sqrt(9.15*w)-0.15}
-* w/2.5: refills T to within 3 % of VDD in the 350 ps between pulses; body on T, which
-* rises above VDD
+* w/2.5: refills T in the 320 ps between a falling and a rising pulse, to 1.70 V; body
+* on T, which rises above VDD
 xmp1 VDD G T T sky130_fd_pr__pfet_01v8 w={w/2.5} l=0.15 nf=2 ad={0.058*w} as={0.116*w} pd={w/2.5+0.6} ps={w/1.25+1.2}
-* w/3.5: shares T onto the gate in about 30 ps; 0.18 um long, since it stands off the
+* w/3.5: shares T onto the gate; 0.18 um long, since it stands off the
 * full supply from T to G in power-down
 xmp2 G P T T sky130_fd_pr__pfet_01v8 w={w/3.5} l=0.18 nf=2 ad={0.042*w} as={0.083*w} pd={w/3.5+0.6} ps={w/1.75+1.2}
 * 0.5 um, 0.3 long: holds xmp2 off between pulses while T stands above VDD
@@ -25,8 +25,8 @@ xmpu P ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 
 * GATE DRIVE
 * X stands at VDD through the pulse and takes G to VDD - Vt through the cascode while T
-* shares onto it, which adds about 0.2 V to the boost; the cascode then sees at most
-* the boost. At release X falls one stage after ON, once xmpu has isolated T.
+* shares onto it, so part of the gate charge comes from VDD directly; the cascode then
+* sees at most the boost. At release X falls one stage after ON, once xmpu has isolated T.
 * w/5: cascode of the gate pull-down
 xmc G VDD X VSS sky130_fd_pr__nfet_01v8 w={w/5} l=0.15 ad={0.058*w} as={0.058*w} pd={w/2.5+0.6} ps={w/2.5+0.6}
 * w/7: G down in about 30 ps

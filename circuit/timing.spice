@@ -113,8 +113,8 @@ xcmpe CMPEB CMPE VDD VSS timing_inv wn=2 wp=4
 
 * S3 PULSE
 * The pulse takes REF through a NAND and an inverter of its own rather than R, which
-* stands about 150 ps behind REF under its load: the switch needs about 100 ps before its
-* gate is up, so the command comes early by that latency.
+* stands about 150 ps behind REF under its load: the switch needs 150 to 250 ps after
+* S3ON before its gate is fully up, so the command comes as early as it can.
 * 2/2 um: about 8 fF more at the pin
 xrs REF ENI RSB VDD VSS timing_nand2
 xrsi RSB RS VDD VSS timing_inv
