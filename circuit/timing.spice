@@ -105,7 +105,7 @@ xsi2 Y QBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xsj2 Y QBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_dffr
 
-.subckt timing EN REF REFD TAP RESEN CMPEN R RB ENDL ENI RSTN FAST S3ON RAILHI S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
+.subckt timing EN REF REFD TAP RESEN CMPEN R RB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
 
 * ENABLE RETIMING
 * EN rises into ENI at once, but falls only at a rising edge of REFD, when REF and
@@ -145,15 +145,16 @@ xcmp CMPEN ENI CMPEB VDD VSS timing_nand2
 xcmpe CMPEB CMPE VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * S3 PULSE
-* The pulse starts from R two stages late, which takes about 70 ps off its width, so
-* the resonant half-cycle falls inside the line's range (code 2 at tt).
-xrd1 R RD1 VDD VSS timing_inv
-xrd2 RD1 RD VDD VSS timing_inv
-xx RD REFD X VDD VSS timing_xor2
+* The pulse takes REF through a NAND and an inverter of its own rather than R, which
+* stands about 150 ps behind REF under its load: the switch needs 150 to 250 ps after
+* S3ON before its gate is fully up, so the command comes as early as it can.
+* 2/2 um: about 8 fF more at the pin
+xrs REF ENI RSB VDD VSS timing_nand2
+xrsi RSB RS VDD VSS timing_inv
+xx RS REFD X VDD VSS timing_xor2
 xs3a X RESEN ENI S3B VDD VSS timing_nand3
-* 3/6 um: the switch input buffer takes about 10 fF
+* 3/6 um: the switch input takes about 15 fF
 xs3 S3B S3ON VDD VSS timing_inv wn=3 wp=6
-xrh R RAILHI VDD VSS timing_inv wn=1 wp=2
 
 * FREEWHEEL
 * It closes only well after the switch has opened: a 0.5 um long chain of about 250 ps
@@ -186,15 +187,15 @@ xq8 Q7 DS VDD VSS timing_inv lp=0.18
 xq9 DS Q9 VDD VSS timing_inv
 xq10 Q9 DW VDD VSS timing_inv lp=0.18
 * R reaches the holds through a gate of its own, so it loads R with one input only
-xrs R CMPE RSB VDD VSS timing_nand2
-xrsi RSB RS VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xsr R CMPE SRB VDD VSS timing_nand2
+xsri SRB SR VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 * 2/2 um NANDs and 2/4 um outputs: the holds and the strobe take about 15 fF each;
 * each output rests low in power-down
-xha RS DA HAB VDD VSS timing_nand2 wn=2 wp=2
+xha SR DA HAB VDD VSS timing_nand2 wn=2 wp=2
 xhao HAB HOLDA VDD VSS timing_inv wn=2 wp=4 lp=0.18
-xhb RS DB HBB VDD VSS timing_nand2 wn=2 wp=2
+xhb SR DB HBB VDD VSS timing_nand2 wn=2 wp=2
 xhbo HBB HOLDB VDD VSS timing_inv wn=2 wp=4 lp=0.18
-xst RS DS STB VDD VSS timing_nand2 wn=2 wp=2
+xst SR DS STB VDD VSS timing_nand2 wn=2 wp=2
 xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 
 * CLAMP DRIVES
@@ -222,6 +223,8 @@ xcko RB CKLB CKCAL VDD VSS timing_nor2 lp=0.18
 cwr R VSS 5f
 cwrb RB VSS 2f
 cwx X VSS 2f
+cwrsb RSB VSS 1f
+cwrs RS VSS 2f
 cweni ENI VSS 5f
 cwenib ENIB VSS 3f
 cwcb CB VSS 2f
