@@ -182,3 +182,188 @@ devices in fewer units, the coupling fell to 3 fF, but one hold still took about
 more from the strobe clock than the other, which at 35 fF of hold and a 1.8 V clock is
 tens of millivolts: a single run gave 36 mV (``signoff sim
 signoff/sadrim_comparator.toml offset --corner tt --samples 0``, extracted).
+
+The entries on the lean S3 switch below take their energy figures from the energy bench
+or from a development copy of it (same netlist, 20 ns, window 10 to 20 ns) that also
+wrote the switch's inner nodes; the per-group split came from a copy with a zero-volt
+source in each group's supply inside the switch. Names in brackets are the runs.
+
+Gate held down by its own pull-down at the start of the pulse
+-------------------------------------------------------------
+
+In the first lean cut, P fell with ON while the gate pull-down (X through the cascode)
+let go only two stages later, so T discharged into ground through xmp2, the cascode
+and the X pull-down: T fell from 1.77 V to 1.47 V before the gate rose, the gate took
+about 300 ps to pass G - OUT = 1.3 V, and OUT stayed at VDD through most of a falling
+pulse. Fixed by letting ONB, one fast stage after ON, release X, so the overlap lasts
+about 15 ps.
+
+Plate released before the gate was up
+-------------------------------------
+
+With the plate pull-down gated by ONB, the plate floated for about 60 ps before the
+shared gate turned the follower on. T then dragged the plate to -0.25 V instead of
+lifting G (T 1.92 V to 1.34 V, G only 1.0 V). Fixed by a plate hold that lets go only
+once ON and X are both high (HOLD = NAND(ON, X)).
+
+Delay chain and lift logic as large as the gate charge
+------------------------------------------------------
+
+A split of the switch supply at w = 28 um, code 16, showed 0.389 C_L Vdd^2 per cycle:
+T refill (the gate charge) 0.138, lift PMOS 0.042, lift NAND3 0.026, plate-hold NAND
+0.024, four-inverter delay chain 0.054, ONB inverter 0.044, X and P pull-ups 0.062.
+The logic cost as much as the gate. We dropped the separate lift: the plate now follows
+OUT through xtb (gate on G) and xtp (gate on HOLD), which also lifts it to OUT at the
+start of a falling edge, while OUT is still near VDD. The switch line fell to 0.267 at
+the same width and code, and the top-up rose by 0.01.
+
+Wider X and P switches did not pay
+----------------------------------
+
+Raising xmp2 to w/2 and xmnon to 3 um (to bring the gate up faster) took the switch
+line from 0.277 to 0.289 and the top-up from 0.416 to 0.436 at code 16: the extra
+junction capacitance on T and G lowered the boost (G - OUT at the rising current zero
+1.31 V against 1.37 V). A stronger plate-hold NAND (3/2 um) cost 0.011 and gained
+nothing. Both were taken back.
+
+Boot charge lost to the refill PMOS's well
+------------------------------------------
+
+With the boot capacitor at 8x the main gate, the share pulled T to 1.43 V, which
+forward-biases the VDD-side drain of xmp1 into its well on T by 0.37 V. At 10x the
+bias is 0.34 V at the same energy (sum of switch line and top-up 0.719 at w = 24 um,
+code 12). It is still over the 0.3 V rule: T starts each rising pulse at 1.70 V, 5 %
+under VDD, because only about 320 ps separate the end of a falling pulse from the start
+of the next rising one. Open.
+
+Pulse from R too late for the clamp window
+------------------------------------------
+
+With the pulse taken from R (xrd1 and xrd2 removed), the switch reached its current
+zero only at code 22, the delay-line output came about 850 ps after REF, and S1 held
+OUT only while both REF and REFD were high: about 150 ps a cycle. The handset bench
+gave top 0.53 Vdd, bottom 0.34 Vdd, rise 592 ps and a C_ER error of 8.2 %
+(run /tmp/s3/v7_h). R stands about 170 ps behind REF under its load. The pulse now
+starts from REF through a NAND and an inverter of its own (about 100 ps earlier), and
+the current zero falls at code 12; the clamp window is still too short (top 0.55 Vdd,
+rise 598 ps, run /tmp/s3/f3_h_tt). Taking it from the NAND output with REFD through an
+inverter instead made the rising pulse 72 ps longer than the falling one, where the
+falling edge needs about 70 ps more; a skewed REFD inverter (wp = 0.5 um) merged the
+pulses.
+
+Closing clamp from the tap
+--------------------------
+
+A trial with the closing clamp taken from the delay-line tap (xcm on TAP instead of
+REFD) gave top 0.885 Vdd, bottom 0.064 Vdd, rise 360 ps and fall 324 ps at code 12,
+but the clamp then led the release by 170 to 195 ps: the top-up rose from 0.475 to
+0.561 and LX rang from -0.65 V to 3.0 V. Taken back; the clamp needs a tap about 100 ps ahead of the release.
+
+Width hardly moves the top-up
+-----------------------------
+
+The sweep (make s3_sweep, code 12) found the top-up almost flat against width (0.482 at
+20 um, 0.466 at 36 um) while the switch line grows 0.007 per um, so the least sum lies
+at the narrow end. The top-up is set less by the channel than by the 150 to 250 ps the
+gate needs after ON and by the clamp window: the rising edge peaks at only 1.11 V with
+57 Ohm across S3 at the current peak (G - OUT 1.35 V, OUT 0.49 V).
+
+Clamps never close at ss_hot with the tt code
+---------------------------------------------
+
+At ss_hot with code 12 the energy bench gave a top-up of 0.00001 and clamp gates of
+0.020 C_L Vdd^2 per cycle (run /tmp/s3/f4_e_ss): the slower line puts REFD past the next
+edge of REF, so S1ON (REF and REFD) and S2ON never rise, and OUT is driven by the
+switch alone. Code 8 brings the clamps back (switch 0.236, top-up 0.375, run
+/tmp/s3/f2_e_ss8). The same cause as the short clamp window at tt: the switch path from
+REF to conduction takes about 450 ps.
+
+Pulse logic over its share
+--------------------------
+
+A split of the timing supply gave 0.187 C_L Vdd^2 per cycle for the S3 pulse section
+(REF NAND, inverter, XOR, NAND3 and the 3/6 um driver of S3ON) at code 12, against
+about 0.015 for it in the timing budget. S3ON alone carries about 35 fF (the switch
+input and the freewheel gates), and the XOR switches some 30 fF inside at every edge.
+Open.
+
+Entries for doc/failures.rst. Every figure is from the schematic at tt unless a corner
+is named. Whole-driver figures are from the handset bench run with plain ngspice and
+the kit's corner files (a copy that also writes the clamp and switch gates), line
+figures from bench/blocks/delay_line.sp, and the split per timing section from a
+development copy of the energy bench that gives each section its own supply. The run
+folder of each figure is named in brackets.
+
+EN retiming flop held high from power-up
+----------------------------------------
+
+With EN low from power-up and REF stopped, the retiming flop never sees a clock, and
+its power-up state 1 holds ENI high: CER charges, RSTN releases the logic and the
+driver draws 21.9 uA (first cut, flop preset to 1 by .ic) [pu1_orig]. We clear both
+latches of the flop through their keepers once EN has been low for about 10 ns (a
+200 kOhm res_high_po on a 50 fF MIM capacitor, then a NOR with EN). When REF runs,
+the flop has retimed the fall of EN long before. With the flop preset to 1, ENI now
+falls 9.4 ns after power-up with REF low and 9.5 ns with REF high, and the driver
+draws 0.011 and 0.012 uA; preset to 0, ENI stays low and it draws 0.008 uA
+[pu_s1_tt, pu_s1h_tt, pu_s0_tt, pu_s0h_tt].
+
+Minimum REF gate too slow for the switch pulse
+----------------------------------------------
+
+With the REF NAND at 0.42 um and a minimum R inverter with a 0.18 um PMOS, R rose
+335 ps after REF instead of 175 ps, since R fans out to about 30 fF (the switch pulse
+among it). The pulse before the switch (X) shrank from 290 to 210 ps [h2_tt]. Fixed
+by a 1/1 um NAND and a 1.5/3 um R inverter; R now also feeds the line, so the line's
+own input inverter went.
+
+Weak S1ON gate
+--------------
+
+S1ON from a NOR3 of three 0.84 um PMOS in series rose over about 300 ps into the
+pre-driver and its wire. S1 closed late: rise 288 ps, top 0.860 Vdd [h1_tt]. Fixed by
+3 um PMOS in the NOR3 and a 1/2 um output on the clamp selector.
+
+Equal clamp paths unbalance C_ER with this switch
+-------------------------------------------------
+
+With the clamps closed from the tap through paths of equal delay, the falling release
+of the present switch comes about 150 ps later after REFD than the rising one, so S2
+closed only 30 ps after the switch on a falling edge. The rising edges then took more
+charge from C_ER than the falling ones returned: C_ER error 11.4 %, offset 103 mV,
+leads 146 and 325 ps [h3f_tt]. The C_ER offset moved from +65 mV to -55 mV as the
+falling lead went from 279 to 366 ps at a rising lead near 125 ps [h8f_tt, h5_tt].
+S2's drive (NOR2 of two 1.1 um PMOS) now closes S2 about 50 ps sooner after the tap
+than S1: error 1.50 %, leads 156 and 338 ps [final2_h_tt, h11f_tt]. This split must
+be set again once the switch releases both edges alike.
+
+Delay line: code-dependent edge mismatch
+-----------------------------------------
+
+The first cut's line, with its starving devices at 1 um for the range, gave rise minus
+fall delays of +9.5 ps at code 0, +19.7 at code 2 and -14.8 at code 31 [dl2_tt]. The
+slow restored ramps met different thresholds: Y1 a 1/2 um inverter (PU), Y2 an NMOS
+stack and a holder. Each later try gave the two ramps different loads or different
+fights, and the mismatch followed the code again:
+
+- Z1 driving a 3 um PMOS and Z2 a minimum inverter: +1 to +26 ps [dl5_tt].
+- Latch PMOS at 0.18 um on Q and 0.15 um on QB: +15 to +34 ps [dl10_tt].
+- X1 and X2 from equal internal inverters and two more restoring stages each: the
+  spread fell to 2 ps, but code 0 took 500 ps [dl8_tt], above the range of the switch
+  pulse.
+
+The line now drives X1 from IN and X2 from INB (RB, one inverter ahead of IN), restores
+each ramp with an equal 0.5/1 um inverter, and sets and resets a latch with equal 1 um
+NMOS against equal 0.84/0.18 um PMOS. TAP follows QB, so the falling path has one
+latch stage more, which INB's lead takes back. The input NMOS went from 0.7 to 1 um,
+so the input edge hardly moves the delay: mismatch -6.5 to +7.4 ps, 349 to 884 ps,
+steps 11.7 to 34.5 ps [final_dl_tt].
+
+Delay line: tries that did not pay
+----------------------------------
+
+- A NAND latch driving the tap load at once: TAP rose 104 ps after its set, and rise
+  minus fall was a flat 105 ps [dl3_tt].
+- Latch PMOS at 0.42 um to cut the fight with the set and reset devices: line energy
+  fell only 6 % and the mismatch rose to 71 ps [dl14_tt].
+- Larger output stages (1.2/2.4 and 2/6 um) to bring REFD earlier: TAP came later by
+  the heavier load, REFD did not move, and C_ER error rose to 8.4 % [h9f_tt].
