@@ -13,9 +13,6 @@ set box [lay::row {
     {gbp pfet 8 0.15 {gb trb VDDA VDDA}}
     {tbp2 pfet 4 0.2 {trb enb trbpb VDDA}}
     {tbp1 pfet 4 0.2 {trbpb HOLDB VDDA VDDA}}
-    {stp1 pfet 1.5 0.2 {stn STROBE VDDA VDDA}}
-    {stp2 pfet 1.5 0.2 {stn EN VDDA VDDA}}
-    {ckp pfet 8 0.2 {clk stn VDDA VDDA}}
     {enn nfet 0.64 0.15 {enb EN VSS VSS}}
     {tan1 nfet 4 0.15 {tra HOLDA VSS VSS}}
     {tan2 nfet 4 0.15 {tra enb VSS VSS}}
@@ -23,9 +20,6 @@ set box [lay::row {
     {gbn nfet 3 0.15 {gb trb VSS VSS}}
     {tbn2 nfet 4 0.15 {trb enb VSS VSS}}
     {tbn1 nfet 4 0.15 {trb HOLDB VSS VSS}}
-    {stn1 nfet 2 0.15 {stn STROBE stnm VSS}}
-    {stn2 nfet 2 0.15 {stnm EN VSS VSS}}
-    {ckn nfet 2 0.15 {clk stn VSS VSS}}
     {za nfet 0.42 0.15 {A enb VSS VSS}}
     {da pfet 6 0.15 {A tra A VDDA}}
     {sa0 pfet 6 0.15 {A ga OUT VDDA}}
@@ -66,6 +60,12 @@ set box [lay::row {
     {l2p2 pfet 5.4 0.2 {q n1 l2m VDDA}}
     {l2p1 pfet 5.4 0.2 {l2m pa VDDA VDDA}}
     {dcp pfet 3.3 0.2 {DEC n1 VDDA VDDA}}
+    {stn1 nfet 2 0.15 {stn STROBE stnm VSS}}
+    {stn2 nfet 2 0.15 {stnm EN VSS VSS}}
+    {ckn nfet 2 0.15 {clk stn VSS VSS}}
+    {stp1 pfet 1.5 0.2 {stn STROBE VDDA VDDA}}
+    {stp2 pfet 1.5 0.2 {stn EN VDDA VDDA}}
+    {ckp pfet 8 0.2 {clk stn VDDA VDDA}}
 } 0 0]
 # The hold nodes take the tracks next to the devices, shielded by both supplies from the
 # StrongARM's own nodes, and no clock gate lies under them: a femtofarad more from the strobe
