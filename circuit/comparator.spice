@@ -38,18 +38,18 @@ xgbn gb trb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 
 * STROBE GATE
 * The NAND pull-down is kept small: it puts the tail edge about 20 ps behind the hold B gate.
-* 1.5 um: 0.2 um against leakage
-xstp1 stn STROBE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1.5 um: 0.2 um against leakage
-xstp2 stn EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 2 um: two in series, sets the strobe delay
-xstn1 stn STROBE stnm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 um: two in series, sets the strobe delay
-xstn2 stnm EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um: starts the precharge within 100 ps through the drawn wiring, 0.2 um against leakage
+xstp1 stn STROBE VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um: as xstp1
+xstp2 stn EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 3 um: two in series, sets the strobe delay
+xstn1 stn STROBE stnm VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3 um: two in series, sets the strobe delay
+xstn2 stnm EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 8 um: 20 ps edge on the tail and precharge gates
 xckp clk stn VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 2 um: precharge edge, not critical
-xckn clk stn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 um: the precharge must be complete before the next holds, or the last decision stays on the input drains
+xckn clk stn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * HOLD SWITCHES AND CAPACITORS
 * 12 um: 430 Ohm, tracking time constant near 15 ps

@@ -60,11 +60,11 @@ set box [lay::row {
     {l2p2 pfet 5.4 0.2 {q n1 l2m VDDA}}
     {l2p1 pfet 5.4 0.2 {l2m pa VDDA VDDA}}
     {dcp pfet 3.3 0.2 {DEC n1 VDDA VDDA}}
-    {stn1 nfet 2 0.15 {stn STROBE stnm VSS}}
-    {stn2 nfet 2 0.15 {stnm EN VSS VSS}}
-    {ckn nfet 2 0.15 {clk stn VSS VSS}}
-    {stp1 pfet 1.5 0.2 {stn STROBE VDDA VDDA}}
-    {stp2 pfet 1.5 0.2 {stn EN VDDA VDDA}}
+    {stn1 nfet 3 0.15 {stn STROBE stnm VSS}}
+    {stn2 nfet 3 0.15 {stnm EN VSS VSS}}
+    {ckn nfet 6 0.15 {clk stn VSS VSS}}
+    {stp1 pfet 4 0.2 {stn STROBE VDDA VDDA}}
+    {stp2 pfet 4 0.2 {stn EN VDDA VDDA}}
     {ckp pfet 8 0.2 {clk stn VDDA VDDA}}
 } 0 0]
 # The hold nodes take the tracks next to the devices, shielded by both supplies from the
