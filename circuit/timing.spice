@@ -138,23 +138,36 @@ xfwo FWI FW VDD VSS timing_inv wn=2 wp=4
 * SEARCH TIMING FROM REFD
 * The chain matches the path from REFD through the switch driver to the release, so
 * its taps track it over corners: A 50 ps before the release, B just after, then the
-* strobe, then the closing clamp.
+* strobe, then the closing clamp. The ten stages from Q3 to M10, about 24 ps each, follow
+* the switch driver, whose gate now takes about 530 ps from REFD to the release.
+* The holds and the strobe end with the delayed REFD, not with R: at the upper codes the
+* release comes after R has fallen, and the StrongARM needs about 300 ps to decide.
 * frozen outside the search
 xq1 REFD CMPE Q1 VDD VSS timing_nand2
 xq2 Q1 Q2 VDD VSS timing_inv
 xq3 Q2 Q3 VDD VSS timing_inv
-xq4 Q3 DA VDD VSS timing_inv
+xm1 Q3 M1 VDD VSS timing_inv
+xm2 M1 M2 VDD VSS timing_inv
+xm3 M2 M3 VDD VSS timing_inv
+xm4 M3 M4 VDD VSS timing_inv
+xm5 M4 M5 VDD VSS timing_inv
+xm6 M5 M6 VDD VSS timing_inv
+xm7 M6 M7 VDD VSS timing_inv
+xm8 M7 M8 VDD VSS timing_inv
+xm9 M8 M9 VDD VSS timing_inv
+xm10 M9 M10 VDD VSS timing_inv
+xq4 M10 DA VDD VSS timing_inv
 xq5 DA Q5 VDD VSS timing_inv
 xq6 Q5 DB VDD VSS timing_inv
 xq7 DB Q7 VDD VSS timing_inv
 xq8 Q7 DS VDD VSS timing_inv
 xq9 DS Q9 VDD VSS timing_inv
 xq10 Q9 DW VDD VSS timing_inv
-xha R DA CMPE HAB VDD VSS timing_nand3
+xha DA CMPE HAB VDD VSS timing_nand2
 xhao HAB HOLDA VDD VSS timing_inv wn=2 wp=4
-xhb R DB CMPE HBB VDD VSS timing_nand3
+xhb DB CMPE HBB VDD VSS timing_nand2
 xhbo HBB HOLDB VDD VSS timing_inv wn=2 wp=4
-xst R DS CMPE STB VDD VSS timing_nand3
+xst DS CMPE STB VDD VSS timing_nand2
 xsto STB STROBE VDD VSS timing_inv wn=2 wp=4
 
 * CLAMP DRIVES
