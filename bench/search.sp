@@ -53,11 +53,11 @@ vdn dn 0 {vdd/2}
 xbank clk dp dn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 slicer_bank
 
 .ic v(cer)={vdd/2}
-.tran 2p {1n + 2n*trials}
+.tran 2p {3n + 2n*trials}
 
 .control
 run
-linearize v(out) v(lx) v(xdut.xs3.g) v(xdut.s3on) v(xdut.holda) v(xdut.holdb) v(xdut.strobe) v(xdut.xcmp.a) v(xdut.xcmp.b) v(dec) i(ll) v(vdd)
+linearize v(out) v(lx) v(xdut.xs3.g) v(xdut.s3on) v(xdut.holda) v(xdut.holdb) v(xdut.strobe) v(xdut.xcmp.clk) v(xdut.xcmp.a) v(xdut.xcmp.b) v(dec) i(ll) v(vdd)
 let half = v(vdd)[0]/2
 let dt = time[1] - time[0]
 let drive = v(xdut.xs3.g) - (v(out) + v(lx) - abs(v(out) - v(lx)))/2
@@ -67,8 +67,11 @@ let drive = v(xdut.xs3.g) - (v(out) + v(lx) - abs(v(out) - v(lx)))/2
 * after S3ON rises. S3 counts as closed while the main NMOS's drive exceeds 0.45 V, as in
 * the release measurement. The charging current is the inductor current into OUT at the
 * release, positive while OUT still rises; the holds and the strobe are timed from the
-* release, the held difference is read at the strobe and DEC 1.9 ns after the edge.
-let n = floor((time[length(time) - 1] - 1n)/2n)
+* release. The held difference is read as the StrongARM's clock rises, once both holds
+* have taken their pedestals, which differ by up to 30 mV between the two hold instants.
+* DEC is read 0.9 ns after the next edge, before the next strobe: the extracted
+* comparator takes up to 0.9 ns from the STROBE pin to DEC.
+let n = floor((time[length(time) - 1] - 3n)/2n)
 let decisions = vector(n)
 let currents = vector(n)
 let differences = vector(n)
@@ -82,6 +85,7 @@ while k lt n
   let hold_a = 0
   let hold_b = 0
   let strobe = 0
+  let tail_on = 0
   let j = start
   while j lt stop
     if s3up eq 0
@@ -128,6 +132,13 @@ while k lt n
         end
       end
     end
+    if tail_on eq 0
+      if v(xdut.xcmp.clk)[j] lt half
+        if v(xdut.xcmp.clk)[j + 1] ge half
+          let tail_on = j + 1
+        end
+      end
+    end
     let j = j + 1
   end
   let zero = 0
@@ -149,12 +160,13 @@ while k lt n
   let charge_ma = -1000*i(ll)[release]
   let slope = (v(out)[release + 5] - v(out)[release - 5])/(10*dt*1e12)
   let slope_mv_ps = 1000*slope
-  let held_mv = 1000*(v(xdut.xcmp.b)[strobe] - v(xdut.xcmp.a)[strobe])
-  let decided = v(dec)[start + floor(1.9n/dt)] gt half
+  let held_mv = 1000*(v(xdut.xcmp.b)[tail_on] - v(xdut.xcmp.a)[tail_on])
+  let clock_ps = 1e12*(tail_on - release)*dt
+  let decided = v(dec)[start + floor(2.9n/dt)] gt half
   let decisions[k] = decided
   let currents[k] = charge_ma
   let differences[k] = held_mv
-  echo "trial $&k: S3 $&close_ps to $&release_ps ps, current zero $&zero_ps ps, at the release $&charge_ma mA and $&slope_mv_ps mV/ps on OUT; holds $&a_ps and $&b_ps ps, strobe $&strobe_ps ps from the release; B - A $&held_mv mV, DEC $&decided"
+  echo "trial $&k: S3 $&close_ps to $&release_ps ps, current zero $&zero_ps ps, at the release $&charge_ma mA and $&slope_mv_ps mV/ps on OUT; holds $&a_ps and $&b_ps ps, STROBE $&strobe_ps ps and the StrongARM clock $&clock_ps ps from the release; B - A $&held_mv mV, DEC $&decided"
   let k = k + 1
 end
 

@@ -84,10 +84,10 @@ xnb ob oa xb VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16
 xpa oa ob VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * 10 um: as xpa
 xpb ob oa VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-* 2 um: precharge of the wider latch within the 1 ns low phase
-xra oa clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 um: as xra
-xrb ob clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um: precharge of the latch and its 28 fF of wiring within the 0.8 ns that the search leaves
+xra oa clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um: as xra
+xrb ob clk VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PRECHARGE OF THE INPUT STAGE
 * The input drains are equalized rather than pulled to VDDA: the channel charge of the inputs would lift them 0.3 V above VDDA.

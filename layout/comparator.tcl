@@ -41,9 +41,9 @@ set box [lay::row {
     {tail nfet 12 0.15 {tail clk VSS VSS}}
     {na nfet 8 0.15 {oa ob xa VSS}}
     {nb nfet 8 0.15 {ob oa xb VSS}}
-    {ra pfet 2 0.15 {oa clk VDDA VDDA}}
+    {ra pfet 4 0.15 {oa clk VDDA VDDA}}
     {eq pfet 2 0.15 {xa clk xb VDDA}}
-    {rb pfet 2 0.15 {ob clk VDDA VDDA}}
+    {rb pfet 4 0.15 {ob clk VDDA VDDA}}
     {pa pfet 10 0.15 {oa ob VDDA VDDA}}
     {pb pfet 10 0.15 {ob oa VDDA VDDA}}
     {bap pfet 2 0.2 {pa oa VDDA VDDA}}
