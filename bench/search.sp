@@ -166,7 +166,12 @@ while k lt n
   let decisions[k] = decided
   let currents[k] = charge_ma
   let differences[k] = held_mv
-  echo "trial $&k: S3 $&close_ps to $&release_ps ps, current zero $&zero_ps ps, at the release $&charge_ma mA and $&slope_mv_ps mV/ps on OUT; holds $&a_ps and $&b_ps ps, STROBE $&strobe_ps ps and the StrongARM clock $&clock_ps ps from the release; B - A $&held_mv mV, DEC $&decided"
+  if zero eq 0
+    echo "trial $&k: S3 $&close_ps to $&release_ps ps, no current zero in the pulse"
+  else
+    echo "trial $&k: S3 $&close_ps to $&release_ps ps, current zero at $&zero_ps ps"
+  end
+  echo "trial $&k: at the release $&charge_ma mA and $&slope_mv_ps mV/ps on OUT; holds $&a_ps and $&b_ps ps, STROBE $&strobe_ps ps and the StrongARM clock $&clock_ps ps from the release; B - A $&held_mv mV, DEC $&decided"
   let k = k + 1
 end
 
