@@ -367,3 +367,107 @@ Delay line: tries that did not pay
   fell only 6 % and the mismatch rose to 71 ps [dl14_tt].
 - Larger output stages (1.2/2.4 and 2/6 um) to bring REFD earlier: TAP came later by
   the heavier load, REFD did not move, and C_ER error rose to 8.4 % [h9f_tt].
+
+Failures met while drawing the comparator and checking it in the search. Figures are
+from single extracted runs of `signoff sim signoff/sadrim_comparator.toml offset --corner tt
+--samples 0` unless named otherwise.
+
+Strobe clock across the holds
+-----------------------------
+
+- Cause: in the first layout the strobe gate sat among the hold drivers, so the metal4
+  links of clk and stn ran next to the hold tracks. Hold A took 1.06 fF from clk against
+  0.15 fF on hold B, and 0.34 against 0.13 fF from stn: 36 mV of offset with a 26 mV band
+  of mixed decisions, against 0.8 mV on the schematic.
+- Fix: the strobe gate moved to the end of the row, beyond the StrongARM and the SR
+  latch. Neither hold now couples more than 0.02 fF to clk or stn; the holds carry
+  18.40 and 18.64 fF of wiring. Offset 2.4 mV, but the band stayed (next item).
+
+Last decision left on the input drains
+--------------------------------------
+
+- Cause: with the gate at the far end, clk and stn carry 25 fF of wiring each, and the
+  1.5 um stn pull-up and the 2 um clk pull-down started the precharge about 350 ps
+  after STROBE fell. The input drains were not reset before the next strobe: xa - xb
+  stood at +210 or -219 mV before it, with the sign of the last decision, and the
+  decisions alternated 1, 0, 1, 0 over a 24.8 mV band. Taking the 2.9 fF between xa
+  and xb out of the extracted netlist shrank the band to 4 mV, which pointed there.
+- Fix: stn pull-ups 4 um, clk pull-down 6 um, NAND pull-down 3 um. Band 0.8 mV, offset
+  -2.4 mV; on the schematic 0.8 mV, decision 496 ps (was 482), tracking 17.8 ps and
+  0.06 uA in power-down, unchanged.
+
+Strobe gate beside the StrongARM
+--------------------------------
+
+- Tried: the strobe gate and the tail next to the input pair, so clk and stn stay short.
+  The band went (0 mV), but oa and ob coupled unequally to clk (2.00 against 0.97 fF),
+  stn (1.80 against 3.69 fF) and tail (1.08 against 0.10 fF), and xa and xb carried
+  11.7 and 13.7 fF: offset -20 mV, and -25.6 mV with xa and xb on neighbouring tracks.
+- Kept: the gate at the end of the row, with the wider strobe gate above.
+
+Search timing against the switch
+--------------------------------
+
+- Cause: in the search bench at tt (schematic comparator, timing before this change)
+  the switch gate lagged S3ON by about 400 ps, so the release came about 530 ps after
+  REFD. Hold A fell 280 to 310 ps before the release, hold B 200 to 230 ps before and the
+  strobe 130 to 160 ps before, and from code 8 on the release came after R had fallen,
+  which ended the strobe within about 300 ps. DEC was 1, 0, 0, 0 at codes 0, 8, 16 and
+  24; at code 0 it was 1 with B - A at -5.9 mV, a decision cut short.
+- Fix: ten more inverters between Q3 and DA, and the holds and the strobe gated by the
+  delayed REFD and CMPE only. Six stages first moved the holds by 142 ps, about 24 ps a
+  stage, not the 40 ps that the DA to DB gap suggested.
+
+DEC read before the extracted comparator had decided
+----------------------------------------------------
+
+- Cause: the search bench first read DEC 1.9 ns after the edge. In the whole driver the
+  extracted comparator takes about 860 ps from the STROBE pin to DEC: 190 ps to its
+  clock through the drawn clk and stn wiring, 200 ps of regeneration and 300 ps through
+  the SR latch. At code 0 a decision made at 18.95 ns was read as the previous one.
+- Fix: DEC is read 0.9 ns after the next edge, before the next strobe.
+
+Held difference read at the STROBE pin
+--------------------------------------
+
+- Cause: at the STROBE pin hold B is still taking its pedestal (about +35 mV over
+  100 ps after its switch opens), so B - A read there was -34 to -41 mV where the
+  StrongARM saw -3 to -16 mV as its clock rose.
+- Fix: the held difference is read as the StrongARM's clock rises.
+
+Latch precharge too short in the search
+---------------------------------------
+
+- Cause: with the holds and the strobe following the release, the StrongARM's clock is
+  low for about 870 ps a cycle in the search. The 2 um precharge took ob from 0 to
+  1.75 V in that time, and oa and ob still stood 37 mV apart at the next clock, with the
+  sign of the last decision: at code 0 DEC alternated 1, 0, 1, 0 while the StrongARM saw
+  -3 and -16 mV in turn.
+- Fix: precharge 4 um. The extracted offset of the nominal run moved from -2.4 to
+  7.2 mV (0.0 mV on the schematic); the difference comes from the unequal wiring of oa
+  and ob (VSS 6.72 against 6.04 fF, stn 0.01 against 1.23 fF, their buffer outputs 0.07
+  against 0.35 fF).
+- Tried: the quiet EN track between ob and stn took ob's stn coupling away, but the
+  offset rose to 12 mV: the stn coupling had been offsetting the other asymmetries.
+
+Hold B before the release
+-------------------------
+
+- Tried: two stages fewer, so that A falls about 80 ps and B about 0 to 20 ps before
+  the release, out of the reach of the switch gate's kick on OUT at the release. B - A
+  did not rise: -9, -21, -28 and -25 mV at codes 0, 2, 4 and 8 (with B after the
+  release: -7, -23 and -16 mV at codes 0, 4 and 8), DEC 0 throughout, and at code 0 it
+  drifted from +1 to -18 mV over the eleven trials. OUT falls about 0.3 mV/ps around
+  the release at every code, and the inductor current there is within 0.03 mA of zero
+  at code 0 and 0.25 to 1.4 mA out of OUT from code 4 on.
+- Kept: A 50 ps before the release and B just after it, as planned.
+
+Run mode moved by the load on R
+-------------------------------
+
+- Cause: the hold and strobe gates no longer take R, so R lost three NAND inputs,
+  which R's edge and so the S3 pulse feel in run mode. Handset bench at tt on the schematics: fall 178.5 to
+  210 ps, C_ER error 1.2 to 4.6 %, energy 2.574 to 2.524 C_L Vdd^2, rising release
+  +0.9 to -3.3 ps from the current zero; 0 slicer errors in both. Only the three gates
+  changed in that comparison.
+- Open: R's load should be restored or the run-mode timing retuned for it.
