@@ -47,7 +47,7 @@ list (``signoff/pending``).
        just after it; strobe after both; clamps after the strobe; a fixed code offset
        in the logic.
      - offset row (mean printed beside sigma); the search timing in the clock bench;
-       the code offset itself comes with the calibration logic and the model (open)
+       the code offset is a parameter of the logic, to be set from the model (open)
    * - DR5
      - The energy budget had no margin, and the follower's VDDA current was left out.
      - serious
@@ -57,7 +57,7 @@ list (``signoff/pending``).
      - Logic clocked from raw REF toggles in power-down, 8 to 12 uA.
      - serious
      - The timing block exports CKCAL, REF after its enable gate.
-     - powerdown row; the logic netlist in that bench comes with the logic (open)
+     - powerdown row; the logic's netlist in that bench is open (``powerdown_logic``)
    * - DR7
      - Waking with C_ER empty swings OUT to about -0.8 V through S3.
      - serious
@@ -80,7 +80,8 @@ list (``signoff/pending``).
      - A mistimed search trial leaves 4 mA in the inductor and lifts LX 1.8 V.
      - minor
      - Freewheel switch from LX to CER whenever S3 is open in the wait and the search.
-     - lx_max_v, lx_min_v and s3_device_max_v of the clock bench
+     - rows ``clock_lx_window`` and ``clock_device_voltage`` of the clock bench at every
+       corner, through the wait, the search, run and power-down
    * - DR11
      - The driver's own capacitance on OUT adds 0.10 to 0.15 pF to the 1 pF.
      - minor
@@ -93,14 +94,16 @@ list (``signoff/pending``).
      - serious
      - The timing block exports RSTN, its retimed enable, as the logic's asynchronous
        reset, so every wake starts in the wait state.
-     - RSTN exists; the logic and a clock-bench sequence that wakes twice are open
+     - the clock bench wakes, calibrates through the logic in d_cosim, runs, powers
+       down, has C_ER discharged and wakes again; the wake row takes the worse wake
    * - R2.2
      - The binding rows run on schematics while the specification asks for the drawn
        core extracted; 30 fF of layout on the S3 gate uses the whole energy margin.
      - serious
      - Extract the drawn blocks in the build phase and use them in the whole-driver
        benches.
-     - open: no block is drawn yet
+     - the comparator is drawn and its extraction runs in every whole-driver bench;
+       the S3 switch and the clamps are open
    * - R2.3
      - CKCAL keeps the logic clocked in run mode, about 0.1 C_L Vdd^2 that no row
        counts.
@@ -119,7 +122,8 @@ list (``signoff/pending``).
        mid-rail and draw more than the limit, over times no transient covers.
      - serious
      - The line pulls REFD, the tap and its starved nodes to a rail in power-down.
-     - powerdown bench (transient); the settled DC check is open
+     - powerdown bench, transient entries and settled operating points with EN low and
+       REF held low and high
 
 Review of the revised energy plan
 ---------------------------------
