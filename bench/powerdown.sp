@@ -68,6 +68,9 @@ rdn dns dn 50
 xbank clk dp dn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 slicer_bank
 
 .ic v(cer)={vdd/2}
+* The EN retiming flip-flop starts holding a 1, the level of EN in the entry runs and the
+* state that held the internal enable high at a power-up with EN low in the first cut.
+.ic v(xdut.xtim.xenq.xm)={vdd} v(xdut.xtim.xenq.qbm)=0 v(xdut.xtim.xenq.ym)={vdd}
 .tran 10p 40n
 
 .control
@@ -242,6 +245,23 @@ end
 if oend gt outend
   let outend = oend
 end
+
+* POWER-UP WITH EN LOW AND REF STOPPED
+alterparam settled = 1
+alterparam search = 0
+alterparam code = 2
+alterparam refdc = 0
+reset
+run
+meas tran idd avg i(vvdd) from=30n to=40n
+meas tran idda avg i(vvdda) from=30n to=40n
+let itot = -(idd + idda)*1e6
+echo "idd_power_up_ua = $&itot"
+if itot gt worst
+  let worst = itot
+end
+meas tran enifinal find v(xdut.eni) at=40n
+echo "eni_power_up_v = $&enifinal"
 
 * SETTLED OPERATING POINT
 * EN low and REF held low, then high. Every node settles, so leakage that a 40 ns run

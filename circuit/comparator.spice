@@ -129,6 +129,12 @@ xl2n1 q pa VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 * 1.5 um: latch feedback
 xl2n2 q n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* POWER-DOWN STATE
+* 1 um: resets the latch in power-down, where both of its inputs rest low and a settled
+* operating point otherwise finds it at mid-rail, drawing 60 uA. It pulls q low against
+* the series pull-up only until n1 rises, so nothing fights once the latch has flipped.
+xpdn q enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * OUTPUT
 * 3.3 um: drives the retiming flip-flop, 0.2 um against leakage
 xdcp DEC n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.3 l=0.2 ad=0.957 as=0.957 pd=7.18 ps=7.18

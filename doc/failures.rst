@@ -471,3 +471,15 @@ Run mode moved by the load on R
   +0.9 to -3.3 ps from the current zero; 0 slicer errors in both. Only the three gates
   changed in that comparison.
 - Open: R's load should be restored or the run-mode timing retuned for it.
+
+Comparator latch at mid-rail in power-down
+------------------------------------------
+
+The settled operating point of the power-down bench with EN low and REF held high drew
+59.9 uA at tt: both inputs of the comparator's SR latch rest low in power-down, and the
+operating point found the latch at 0.80 V. A 0.42 um PMOS that pulled n1 high in
+power-down set the latch, but fought it after a power-down entered from a search trial
+that had left DEC high, 56 uA. The latch is now reset by a 1 um NMOS that pulls q low,
+which meets the series pull-up only until n1 rises: 0.005 uA settled, 1.66 uA at most
+in the 40 ns entry runs (``signoff sim ... powerdown --corner tt``, schematic with the
+comparator extracted).

@@ -54,6 +54,7 @@ set box [lay::row {
     {l1n2 nfet 1.5 0.15 {n1 q VSS VSS}}
     {l2n2 nfet 1.5 0.15 {q n1 VSS VSS}}
     {l2n1 nfet 1.5 0.15 {q pa VSS VSS}}
+    {pdn nfet 1 0.15 {q enb VSS VSS}}
     {dcn nfet 1.2 0.15 {DEC n1 VSS VSS}}
     {l1p1 pfet 5.4 0.2 {l1m pb VDDA VDDA}}
     {l1p2 pfet 5.4 0.2 {n1 q l1m VDDA}}
