@@ -50,16 +50,16 @@ xp3 Y A M4 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xp4 M4 BB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends timing_xor2
 
-.subckt timing_mux2n A B S Y VDD VSS wn=0.42 wp=0.84
-xis SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xjs SB S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xta M SB A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xua M S A VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtb M S B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub M SB B VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi1 Y M VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xj1 Y M VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends timing_mux2n
+.subckt timing_aoi22 A1 A2 B1 B2 Y VDD VSS wn=0.42 wp=0.84
+xna1 Y A1 MA VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xna2 MA A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb1 Y B1 MB VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb2 MB B2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa1 MP A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa2 MP A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb1 Y B1 MP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb2 Y B2 MP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends timing_aoi22
 
 * transparent while G is low; GB is G's complement
 .subckt timing_latch D G GB Y VDD VSS
@@ -105,7 +105,7 @@ xsi2 Y QBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xsj2 Y QBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_dffr
 
-.subckt timing EN REF REFD TAP RESEN CMPEN R RB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
+.subckt timing EN REF REFD TAP RESEN CMPEN RS RSB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
 
 * ENABLE RETIMING
 * EN rises into ENI at once, but falls only at a rising edge of REFD, when REF and
@@ -130,11 +130,10 @@ xendl ENDB ENDL VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * REF INPUT GATE
 * A NAND is the first gate on REF, so nothing toggles inside in power-down.
-* 1/1 um: RB fans out to about 15 fF, the line among it
+* 1/1 um: RB fans out to about 10 fF
 xrg REF ENI RB VDD VSS timing_nand2 wn=1 wp=1
-* R is also the line's input. 1.5/3 um: it fans out to about 30 fF, the switch pulse
-* and the line among it
-xr RB R VDD VSS timing_inv wn=1.5 wp=3 lp=0.18
+* 1/2 um: R drives the clamp drives, the search holds and the calibration clock
+xr RB R VDD VSS timing_inv wn=1 wp=2 lp=0.18
 
 * MODES
 xcmb CMPEN CMPENB VDD VSS timing_inv wn=0.42 wp=0.84
@@ -145,14 +144,24 @@ xcmp CMPEN ENI CMPEB VDD VSS timing_nand2
 xcmpe CMPEB CMPE VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * S3 PULSE
-* The pulse takes REF through a NAND and an inverter of its own rather than R, which
-* stands about 150 ps behind REF under its load: the switch needs 150 to 250 ps after
-* S3ON before its gate is fully up, so the command comes as early as it can.
-* 2/2 um: about 8 fF more at the pin
-xrs REF ENI RSB VDD VSS timing_nand2
+* The pulse and the line take REF through a NAND of its own rather than R, which stands
+* about 150 ps behind REF under its load. A pass-gate XNOR selects RS or RSB by REFD, so
+* REF reaches S3ON through four stages and REFD through three.
+* 1/1 um: RSB drives the RS inverter, one pass gate and the line's INB
+xrs REF ENI RSB VDD VSS timing_nand2 wn=1 wp=1
 xrsi RSB RS VDD VSS timing_inv
-xx RS REFD X VDD VSS timing_xor2
-xs3a X RESEN ENI S3B VDD VSS timing_nand3
+xrdb REFD REFDB VDD VSS timing_inv wn=0.42 wp=0.84
+* 0.7/1.4 um: the pass gates drive one 1.5 um NAND input; 0.18 um PMOS, since the off
+* gate stands across the full supply in power-down
+xxan X REFDB RS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xxap X REFD RS VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxbn X REFD RSB VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xxbp X REFDB RSB VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* static enable, so the pulse gate is a NAND2
+xs3e RESEN ENI S3EB VDD VSS timing_nand2
+xs3ei S3EB S3E VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+* 1.5/1.5 um: drives the 3/6 um S3ON inverter
+xs3a X S3E S3B VDD VSS timing_nand2 wn=1.5 wp=1.5
 * 3/6 um: the switch input takes about 15 fF
 xs3 S3B S3ON VDD VSS timing_inv wn=3 wp=6
 
@@ -201,8 +210,8 @@ xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 * CLAMP DRIVES
 * Run and wait close the clamp from the line's tap, ahead of REFD; the search closes
 * it only after the strobe.
-* 1/2 um output: CB fans out to about 8 fF
-xcm TAP DW CMPEN CB VDD VSS timing_mux2n wn=1 wp=2
+* 1.5/2 um, one stage from TAP: CB fans out to about 8 fF
+xcm TAP CMPENB DW CMPEN CB VDD VSS timing_aoi22 wn=1.5 wp=2
 * 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
 xs1 RB CB ENIB S1ON VDD VSS timing_nor3 wp=3
 xce CB ENIB CE VDD VSS timing_nor2
