@@ -144,19 +144,26 @@ xcmp CMPEN ENI CMPEB VDD VSS timing_nand2
 xcmpe CMPEB CMPE VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * S3 PULSE
-* The pulse and the line take REF through a NAND of its own rather than R, which stands
-* about 150 ps behind REF under its load. A pass-gate XNOR selects RS or RSB by REFD, so
-* REF reaches S3ON through four stages and REFD through three.
-* 1/1 um: RSB drives the RS inverter, one pass gate and the line's INB
+* The line takes REF through a NAND of its own rather than R, which stands about 150 ps
+* behind REF under its load. The pulse starts four stages after RS, so that the line's
+* fixed delay still leaves codes below the optimum at ss_hot; a pass-gate XNOR selects
+* the delayed RS or RSB by REFD.
+* 1/1 um: RSB drives the RS inverter and the line's INB
 xrs REF ENI RSB VDD VSS timing_nand2 wn=1 wp=1
 xrsi RSB RS VDD VSS timing_inv
+* minimum chain; the falling pulse starts one stage earlier than the rising one, since
+* the falling edge needs the plate lifted to OUT first
+xrd1 RS RD1 VDD VSS timing_inv wn=0.42 wp=0.84
+xrd2 RD1 RD2 VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xrd3 RD2 RD3 VDD VSS timing_inv wn=0.42 wp=0.84
+xrd4 RD3 RD4 VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 xrdb REFD REFDB VDD VSS timing_inv wn=0.42 wp=0.84
 * 0.7/1.4 um: the pass gates drive one 1.5 um NAND input; 0.18 um PMOS, since the off
 * gate stands across the full supply in power-down
-xxan X REFDB RS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xxap X REFD RS VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxbn X REFD RSB VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xxbp X REFDB RSB VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxan X REFDB RD4 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xxap X REFD RD4 VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxbn X REFD RD3 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xxbp X REFDB RD3 VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * static enable, so the pulse gate is a NAND2
 xs3e RESEN ENI S3EB VDD VSS timing_nand2
 xs3ei S3EB S3E VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
@@ -209,16 +216,17 @@ xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 
 * CLAMP DRIVES
 * Run and wait close the clamp from the line's tap, ahead of REFD; the search closes
-* it only after the strobe.
+* it only after the strobe. The holding clamp opens from the delayed REF that starts
+* the pulse, so it lets go as the switch starts to conduct.
 * 1.5/2 um, one stage from TAP: CB fans out to about 8 fF
 xcm TAP CMPENB DW CMPEN CB VDD VSS timing_aoi22 wn=1.5 wp=2
 * 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
-xs1 RB CB ENIB S1ON VDD VSS timing_nor3 wp=3
+xs1 RD3 CB ENIB S1ON VDD VSS timing_nor3 wp=3
 xce CB ENIB CE VDD VSS timing_nor2
 * 1.1 um PMOS in two: S2 closes about 50 ps sooner after TAP than S1, since the falling
 * release of this switch comes about 150 ps later after REFD than the rising one; this
 * split holds C_ER at Vdd/2
-xs2 R CE S2ON VDD VSS timing_nor2 wp=1.1
+xs2 RD4 CE S2ON VDD VSS timing_nor2 wp=1.1
 
 * CALIBRATION CLOCK
 * The enable is latched while R is low, so CKCAL never carries a short pulse; it stops
@@ -234,6 +242,8 @@ cwrb RB VSS 2f
 cwx X VSS 2f
 cwrsb RSB VSS 1f
 cwrs RS VSS 2f
+cwrd3 RD3 VSS 2f
+cwrd4 RD4 VSS 2f
 cweni ENI VSS 5f
 cwenib ENIB VSS 3f
 cwcb CB VSS 2f
