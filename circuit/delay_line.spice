@@ -1,4 +1,4 @@
-.subckt delay_line IN INB CODE4 CODE3 CODE2 CODE1 CODE0 EN OUT TAP VDD VSS
+.subckt delay_line IN INB CODE4 CODE3 CODE2 CODE1 CODE0 EN OUT OUTB TAP VDD VSS
 
 * ENABLE INVERTER
 xeninvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -127,13 +127,13 @@ xtapen TAPE TAPD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * 0.42 um: minimum, drives logic only
 xtapep TAPE TAPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 0.84 um: twice the NMOS; 0.18 um long, TAPE rests low in power-down
-xtapfn TAPF TAPE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42 um: minimum, drives the output stage
-xtapfp TAPF TAPE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtapfn OUTB TAPE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42 um: minimum, drives the output stage and the pulse's pass gates
+xtapfp OUTB TAPE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 0.84 um: twice the NMOS
-xoutn OUT TAPF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 um: REFD takes about 10 fF
-xoutp OUT TAPF VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoutp OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 3 um: as fast as the NMOS at 0.18 um; 0.18 um long, OUT rests low in power-down
 
 * WIRE ESTIMATES
@@ -155,7 +155,7 @@ cw_q Q VSS 0.3f
 cw_qb QB VSS 0.3f
 cw_tapd TAPD VSS 0.3f
 cw_tape TAPE VSS 0.3f
-cw_tapf TAPF VSS 0.3f
+cw_outb OUTB VSS 0.3f
 cw_vbn_1 VBN_1 VSS 0.05f
 cw_vbn_2 VBN_2 VSS 0.05f
 cw_vbn_3 VBN_3 VSS 0.05f

@@ -1,6 +1,6 @@
 .subckt sadrim VDD VDDA VSS EN REF CODE4 CODE3 CODE2 CODE1 CODE0 RESEN CMPEN CKCAL DEC RSTN OUT LX CER
-xtim EN REF REFD TAP RESEN CMPEN REFI REFIB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS timing
-xdl REFI REFIB CODE4 CODE3 CODE2 CODE1 CODE0 ENDL REFD TAP VDD VSS delay_line
+xtim EN REF REFD REFDB TAP RESEN CMPEN REFI REFIB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS timing
+xdl REFI REFIB CODE4 CODE3 CODE2 CODE1 CODE0 ENDL REFD REFDB TAP VDD VSS delay_line
 xs3 OUT LX CER S3ON FW VDD VSS s3_switch
 xcl OUT S1ON S2ON VDD VDD VSS clamp
 xpc CER ENI FAST VDDA VSS precharge
@@ -12,6 +12,7 @@ xres CER VSS reservoir
 cwout OUT VSS 20f
 cwcer CER VSS 10f
 cwrefd REFD VSS 3f
+cwrefdb REFDB VSS 3f
 cwtap TAP VSS 3f
 cwrefi REFI VSS 3f
 cwrefib REFIB VSS 3f

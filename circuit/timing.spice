@@ -105,7 +105,7 @@ xsi2 Y QBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xsj2 Y QBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_dffr
 
-.subckt timing EN REF REFD TAP RESEN CMPEN RS RSB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
+.subckt timing EN REF REFD REFDB TAP RESEN CMPEN RS RSB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
 
 * ENABLE RETIMING
 * EN rises into ENI at once, but falls only at a rising edge of REFD, when REF and
@@ -147,7 +147,9 @@ xcmpe CMPEB CMPE VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 * The line takes REF through a NAND of its own rather than R, which stands about 150 ps
 * behind REF under its load. The pulse starts four stages after RS, so that the line's
 * fixed delay still leaves codes below the optimum at ss_hot; a pass-gate XNOR selects
-* the delayed RS or RSB by REFD.
+* the delayed RS or RSB by REFD and REFDB. REFDB comes from the line one stage ahead of
+* REFD, so the falling pulse ends through an NMOS passing ground one stage early: the
+* falling release needs the gate to fall the whole way to OUT near ground.
 * 1/1 um: RSB drives the RS inverter and the line's INB
 xrs REF ENI RSB VDD VSS timing_nand2 wn=1 wp=1
 xrsi RSB RS VDD VSS timing_inv
@@ -157,7 +159,6 @@ xrd1 RS RD1 VDD VSS timing_inv wn=0.42 wp=0.84
 xrd2 RD1 RD2 VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 xrd3 RD2 RD3 VDD VSS timing_inv wn=0.42 wp=0.84
 xrd4 RD3 RD4 VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
-xrdb REFD REFDB VDD VSS timing_inv wn=0.42 wp=0.84
 * 0.7/1.4 um: the pass gates drive one 1.5 um NAND input; 0.18 um PMOS, since the off
 * gate stands across the full supply in power-down
 xxan X REFDB RD4 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
