@@ -19,8 +19,8 @@ xa3p G1 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 * 10 um: opens S1 in about 50 ps
 
 * S2, NMOS TO VSS
-* 9 um: about S1's on-resistance, 91 Ohm at tt and 122 Ohm at ss and 85 C
-xs2 OUT G2 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.31 as=2.61 pd=5.08 ps=10.2
+* 11 um: S1's on-resistance at ss and 85 C, where the bottom has least margin
+xs2 OUT G2 VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2 ad=1.6 as=3.19 pd=6.08 ps=12.2
 * two stages taper 1, 3.5 to the 20 fF gate
 xb1n B1 S2ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42 um: minimum, the timing block drives it
