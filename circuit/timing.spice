@@ -130,10 +130,9 @@ xendl ENDB ENDL VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * REF INPUT GATE
 * A NAND is the first gate on REF, so nothing toggles inside in power-down.
-* 1/1 um: RB fans out to about 10 fF
-xrg REF ENI RB VDD VSS timing_nand2 wn=1 wp=1
-* 1/2 um: R drives the clamp drives, the search holds and the calibration clock
-xr RB R VDD VSS timing_inv wn=1 wp=2 lp=0.18
+* minimum: R and RB drive only the search holds and the calibration clock
+xrg REF ENI RB VDD VSS timing_nand2
+xr RB R VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * MODES
 xcmb CMPEN CMPENB VDD VSS timing_inv wn=0.42 wp=0.84
