@@ -60,7 +60,7 @@ sweep:
 
 # S3 WIDTH SWEEP AT TYPICAL
 S3_WIDTHS ?= 20,24,28,32,36
-S3_CODE ?= 12
+S3_CODE ?= 8
 
 s3_sweep:
 	$(PYTHON) tools/s3_sweep.py --widths $(S3_WIDTHS) --code $(S3_CODE) --out build/s3_sweep
