@@ -121,7 +121,7 @@ xendc ENR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xenrb ENR ENRB VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 xclr EN ENRB CLR VDD VSS timing_nor2
 xenq EN REFD CLR ENQ VDD VSS timing_dffr
-xeno EN ENQ ENIB VDD VSS timing_nor2
+xeno ENQ EN ENIB VDD VSS timing_nor2
 xeni ENIB ENI VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 xrst ENIB RSTN VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 * line bias stays until REFD has fallen
