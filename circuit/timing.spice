@@ -223,8 +223,8 @@ xcm TAP CMPENB DW CMPEN CB VDD VSS timing_aoi22 wn=1.5 wp=2
 * 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
 xs1 RD3 CB ENIB S1ON VDD VSS timing_nor3 wp=3
 xce CB ENIB CE VDD VSS timing_nor2
-* 0.6 um PMOS in two: S2's path from TAP has one light stage more than S1's, so its
-* pull-up is weak to give both clamps the same lead; equal leads hold C_ER at Vdd/2
+* 2 um PMOS in two: S2 closes about 10 ps sooner after the falling release than S1
+* after the rising one, which holds C_ER at Vdd/2 at tt; a weaker drive lifts C_ER
 xs2 RD4 CE S2ON VDD VSS timing_nor2 wp=2
 
 * CALIBRATION CLOCK
