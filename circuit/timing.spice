@@ -35,31 +35,16 @@ xp2 M1 B M2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xp3 M2 C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_nor3
 
-.subckt timing_xor2 A B Y VDD VSS
-xia AB A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xja AB A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xib BB B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xjb BB B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 Y A M1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 M1 B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 Y AB M2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn4 M2 BB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1 Y AB M3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 M3 B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp3 Y A M4 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp4 M4 BB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends timing_xor2
-
-.subckt timing_mux2n A B S Y VDD VSS wn=0.42 wp=0.84
-xis SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xjs SB S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xta M SB A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xua M S A VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtb M S B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub M SB B VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi1 Y M VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xj1 Y M VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends timing_mux2n
+.subckt timing_aoi22 A1 A2 B1 B2 Y VDD VSS wn=0.42 wp=0.84
+xna1 Y A1 MA VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xna2 MA A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb1 Y B1 MB VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb2 MB B2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa1 MP A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa2 MP A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb1 Y B1 MP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb2 Y B2 MP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends timing_aoi22
 
 * transparent while G is low; GB is G's complement
 .subckt timing_latch D G GB Y VDD VSS
@@ -105,7 +90,7 @@ xsi2 Y QBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xsj2 Y QBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_dffr
 
-.subckt timing EN REF REFD TAP RESEN CMPEN R RB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
+.subckt timing EN REF REFD REFDB TAP RESEN CMPEN RS RSB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
 
 * ENABLE RETIMING
 * EN rises into ENI at once, but falls only at a rising edge of REFD, when REF and
@@ -121,7 +106,7 @@ xendc ENR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xenrb ENR ENRB VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 xclr EN ENRB CLR VDD VSS timing_nor2
 xenq EN REFD CLR ENQ VDD VSS timing_dffr
-xeno EN ENQ ENIB VDD VSS timing_nor2
+xeno ENQ EN ENIB VDD VSS timing_nor2
 xeni ENIB ENI VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 xrst ENIB RSTN VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 * line bias stays until REFD has fallen
@@ -130,11 +115,9 @@ xendl ENDB ENDL VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * REF INPUT GATE
 * A NAND is the first gate on REF, so nothing toggles inside in power-down.
-* 1/1 um: RB fans out to about 15 fF, the line among it
-xrg REF ENI RB VDD VSS timing_nand2 wn=1 wp=1
-* R is also the line's input. 1.5/3 um: it fans out to about 30 fF, the switch pulse
-* and the line among it
-xr RB R VDD VSS timing_inv wn=1.5 wp=3 lp=0.18
+* minimum: R and RB drive only the search holds and the calibration clock
+xrg REF ENI RB VDD VSS timing_nand2
+xr RB R VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * MODES
 xcmb CMPEN CMPENB VDD VSS timing_inv wn=0.42 wp=0.84
@@ -145,14 +128,32 @@ xcmp CMPEN ENI CMPEB VDD VSS timing_nand2
 xcmpe CMPEB CMPE VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * S3 PULSE
-* The pulse takes REF through a NAND and an inverter of its own rather than R, which
-* stands about 150 ps behind REF under its load: the switch needs 150 to 250 ps after
-* S3ON before its gate is fully up, so the command comes as early as it can.
-* 2/2 um: about 8 fF more at the pin
-xrs REF ENI RSB VDD VSS timing_nand2
+* The line takes REF through a NAND of its own rather than R, which stands about 150 ps
+* behind REF under its load. The pulse starts four stages after RS, so that the line's
+* fixed delay still leaves codes below the optimum at ss_hot; a pass-gate XNOR selects
+* the delayed RS or RSB by REFD and REFDB. REFDB comes from the line one stage ahead of
+* REFD, so the falling pulse ends through an NMOS passing ground one stage early: the
+* falling release needs the gate to fall the whole way to OUT near ground.
+* 1/1 um: RSB drives the RS inverter and the line's INB
+xrs REF ENI RSB VDD VSS timing_nand2 wn=1 wp=1
 xrsi RSB RS VDD VSS timing_inv
-xx RS REFD X VDD VSS timing_xor2
-xs3a X RESEN ENI S3B VDD VSS timing_nand3
+* minimum chain; the falling pulse starts one stage earlier than the rising one, since
+* the falling edge needs the plate lifted to OUT first
+xrd1 RS RD1 VDD VSS timing_inv wn=0.42 wp=0.84
+xrd2 RD1 RD2 VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+xrd3 RD2 RD3 VDD VSS timing_inv wn=0.42 wp=0.84
+xrd4 RD3 RD4 VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+* 0.7/1.4 um: the pass gates drive one 1.5 um NAND input; 0.18 um PMOS, since the off
+* gate stands across the full supply in power-down
+xxan X REFDB RD4 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xxap X REFD RD4 VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxbn X REFD RD3 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xxbp X REFDB RD3 VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* static enable, so the pulse gate is a NAND2
+xs3e RESEN ENI S3EB VDD VSS timing_nand2
+xs3ei S3EB S3E VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
+* 1.5/1.5 um: drives the 3/6 um S3ON inverter
+xs3a X S3E S3B VDD VSS timing_nand2 wn=1.5 wp=1.5
 * 3/6 um: the switch input takes about 15 fF
 xs3 S3B S3ON VDD VSS timing_inv wn=3 wp=6
 
@@ -210,16 +211,16 @@ xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 
 * CLAMP DRIVES
 * Run and wait close the clamp from the line's tap, ahead of REFD; the search closes
-* it only after the strobe.
-* 1/2 um output: CB fans out to about 8 fF
-xcm TAP DW CMPEN CB VDD VSS timing_mux2n wn=1 wp=2
+* it only after the strobe. The holding clamp opens from the delayed REF that starts
+* the pulse, so it lets go as the switch starts to conduct.
+* 1.5/2 um, one stage from TAP: CB fans out to about 8 fF
+xcm TAP CMPENB DW CMPEN CB VDD VSS timing_aoi22 wn=1.5 wp=2
 * 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
-xs1 RB CB ENIB S1ON VDD VSS timing_nor3 wp=3
+xs1 RD3 CB ENIB S1ON VDD VSS timing_nor3 wp=3
 xce CB ENIB CE VDD VSS timing_nor2
-* 1.1 um PMOS in two: S2 closes about 50 ps sooner after TAP than S1, since the falling
-* release of this switch comes about 150 ps later after REFD than the rising one; this
-* split holds C_ER at Vdd/2
-xs2 R CE S2ON VDD VSS timing_nor2 wp=1.1
+* 2 um PMOS in two: S2 closes about 10 ps sooner after the falling release than S1
+* after the rising one, which holds C_ER at Vdd/2 at tt; a weaker drive lifts C_ER
+xs2 RD4 CE S2ON VDD VSS timing_nor2 wp=2
 
 * CALIBRATION CLOCK
 * The enable is latched while R is low, so CKCAL never carries a short pulse; it stops
@@ -235,6 +236,8 @@ cwrb RB VSS 2f
 cwx X VSS 2f
 cwrsb RSB VSS 1f
 cwrs RS VSS 2f
+cwrd3 RD3 VSS 2f
+cwrd4 RD4 VSS 2f
 cweni ENI VSS 5f
 cwenib ENIB VSS 3f
 cwcb CB VSS 2f
