@@ -287,8 +287,8 @@ about 0.015 for it in the timing budget. S3ON alone carries about 35 fF (the swi
 input and the freewheel gates), and the XOR switches some 30 fF inside at every edge.
 Open.
 
-Entries for doc/failures.rst. Every figure is from the schematic at tt unless a corner
-is named. Whole-driver figures are from the handset bench run with plain ngspice and
+In the entries of the power-path pass below, every figure is from the schematic at tt
+unless a corner is named. Whole-driver figures are from the handset bench run with plain ngspice and
 the kit's corner files (a copy that also writes the clamp and switch gates), line
 figures from bench/blocks/delay_line.sp, and the split per timing section from a
 development copy of the energy bench that gives each section its own supply. The run
@@ -483,3 +483,99 @@ that had left DEC high, 56 uA. The latch is now reset by a 1 um NMOS that pulls 
 which meets the series pull-up only until n1 rises: 0.005 uA settled, 1.66 uA at most
 in the 40 ns entry runs (``signoff sim ... powerdown --corner tt``, schematic with the
 comparator extracted).
+
+Entries for doc/failures.rst. Every figure is from the schematic, tt unless a corner is
+named. Official figures come from ``signoff sim signoff/sadrim.toml`` (run folder in
+brackets, under /tmp/path); the others from a development copy of the handset bench with
+the same netlist and models that also wrote the inner nodes (folder in brackets). Leads
+are taken from S1's gate below 1.2 V or S2's gate above 0.6 V to the S3 release, the
+release as the measurement defines it (gate drive over the lower channel end below
+0.45 V).
+
+Switch latency and clamp timing out of step
+-------------------------------------------
+
+The merged cut gave rise 542 ps, fall 602 ps, top 0.61 Vdd, bottom 0.35 Vdd, releases
++146 and -33 ps at code 12 [h0_tt]. REF reached S3ON only after 336 ps (REF NAND 66,
+RS inverter 69, XOR 109, NAND3 48, driver 44 ps), the switch conducted about 480 ps
+after REF, and each edge's current zero came as the next REF edge began; the falling
+clamp S2 closed 80 ps after the following REF rise.
+
+- We replaced the XOR, the NAND3 and the separate enable by a pass-gate XNOR on a
+  static enable. S3ON came 100 ps earlier on rising edges, but the holding clamp (from
+  R, about REF + 400 ps) then let go after S3 had begun to conduct: top 0.54, bottom
+  0.39, rise 648 ps [d3]. An earlier pulse start also moves the optimum code down,
+  since the line must cover the on-latency plus half a period less its own input delay
+  and the release path.
+- Opening the holding clamp from S3ON instead of R: the clamp paths take 280 to 330 ps
+  from S3ON against 100 to 200 ps for the switch, so S1 fought S3 for about 250 ps on
+  falling edges; top 0.68, bottom 0.38, C_ER error 8.2 % [d4]. Taken back.
+
+Fixed by starting the pulse and releasing the holding clamp from the same delayed REF,
+four minimum stages after RS (RD3 for the falling edge, RD4 for the rising one), and
+by feeding the line from RS and RSB instead of R and RB. The code then sits at 8 at
+tt and 5 at ss_hot instead of at or under 0.
+
+Release measurement fooled by a reversed current
+------------------------------------------------
+
+At code 6 the handset bench gave release_rise_ps = +13 [f6], while the inductor current
+had crossed zero 947 ps after REF and reversed to +3.6 mA before S3 opened near
+1200 ps: S1 drove current back into the inductor through the switch for about 250 ps.
+The measurement takes the last zero within 150 ps before the release, here the ring of
+the reversed current. We checked each code by the first zero after the current peak
+in the waveforms as well. tools/measure_release.py is outside this work.
+
+Clamp lead of 100 to 120 ps too short for this switch
+------------------------------------------------------
+
+With the leads at 111 ps (rising) and 128 ps (falling) the edges missed: rise 367 ps,
+fall 312 ps, top 0.945, bottom 0.091 [h3]; at 118 and 122 ps and code 13, rise 261 ps,
+fall 334 ps [m13]. The resonance peaks at about 0.72 Vdd with some 80 Ohm in the loop
+(57 Ohm of S3, 18.7 Ohm of the inductor, 4 Ohm of wiring), so S1 and S2 carry the edge
+from about 0.6 Vdd. The line's output now has four stages after TAP, which gives leads
+of 203 and 215 ps at tt and 269 and 259 ps at ss_hot [r8, rs5] and rise 186 ps, fall
+207 ps [H_h_tt]. The top-up rose from 0.439 [en_tt, code 3, 111 ps lead] to 0.566
+[H_e_tt]. The lead row stays open.
+
+Wider S3 did not pay
+--------------------
+
+At code 3 with 36 and 48 um, rise 354 and 314 ps, energy 1.21 and 1.31, C_ER error 5.2
+and 7.5 %, and both releases 30 to 40 ps later than at 24 um [w3_36, w3_48]. Kept at
+24 um.
+
+Clamp split and the falling release
+-----------------------------------
+
+With the falling release now as early as the rising one, the old split (S2 drive of
+1.1 um PMOS, about 50 ps sooner than S1) no longer balanced C_ER: offset +17 mV at tt
+and +88 mV at ss_hot [k8, ks4]. A weaker drive (0.6 um) made it worse, +42 and
++122 mV, bottom 0.161 at ss_hot [n8, ns4]; 2 um gave -1.7 mV at tt and +75 mV at
+ss_hot but a falling release 48 ps late at both corners [p8, ps4]. The falling pulse
+now ends from the line's OUTB, one stage ahead of REFD, through an NMOS that passes
+ground: falling release +13 and +14 ps [q8, qs4]. S2 at 11 um (S1's on-resistance at
+ss_hot) brought the ss_hot bottom from 0.085 to 0.048 [rs4, rs5].
+
+An earlier try ended the falling pulse from TAPE, two stages ahead of REFD: that took
+the falling release 100 ps earlier, too far, and the rising pulse end then passed a
+pass-gate channel and came 80 ps later [f6, f8].
+
+Boot capacitor at 13x
+---------------------
+
+Raising the boot capacitor from 10x to 13x the main gate met the junction row (0.265 V
+against 0.317 V at tt), but the cascode xmc then saw 2.12 V from drain to source at the
+rising release, where X falls while G still stands boosted [b8]. Taken back; the
+junction row stays open at tt and ff_hot.
+
+Enable NOR and cascode over the device limit
+--------------------------------------------
+
+With the faster edges the largest device voltage at tt was 2.064 V across xeno.xp1:
+the node between the two series PMOS of the enable NOR floated with EN and ENQ high
+and stood 0.26 V above VDD through the run [G_h_tt]. With ENQ on the output side and
+the static EN on the VDD side the node no longer rises, and the worst device at tt is
+the gate cascode xmc at 2.05 V [H_h_tt]. Two cascodes of w/3.5 in series took xmc off
+the list (2.039 V, now on the S1ON NOR3), but the extra junctions on G lowered the boost
+(junction 0.343 V) and the energy rose from 1.286 to 1.360 [v_a]. Taken back.
