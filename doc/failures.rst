@@ -484,8 +484,8 @@ which meets the series pull-up only until n1 rises: 0.005 uA settled, 1.66 uA at
 in the 40 ns entry runs (``signoff sim ... powerdown --corner tt``, schematic with the
 comparator extracted).
 
-Entries for doc/failures.rst. Every figure is from the schematic, tt unless a corner is
-named. Official figures come from ``signoff sim signoff/sadrim.toml`` (run folder in
+In the entries of the power-path pass below, every figure is from the schematic, tt
+unless a corner is named. Bench figures come from ``signoff sim signoff/sadrim.toml`` (run folder in
 brackets, under /tmp/path); the others from a development copy of the handset bench with
 the same netlist and models that also wrote the inner nodes (folder in brackets). Leads
 are taken from S1's gate below 1.2 V or S2's gate above 0.6 V to the S3 release, the
