@@ -66,5 +66,9 @@ s3_sweep:
 	$(PYTHON) tools/s3_sweep.py --widths $(S3_WIDTHS) --code $(S3_CODE) --out build/s3_sweep
 	$(PYTHON) tools/plot_s3_sweep.py build/s3_sweep/sweep.csv build/s3_sweep.png
 
+# LAYOUT PLOTS (doc/, written by tools/plot_layout.py)
+layout_plots: $(DRAWN:%=build/layout/%.gds)
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
+
 clean:
 	rm -rf build
