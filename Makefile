@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
-.PHONY: build split check test signoff pending handset sweep s3_sweep clean
+.PHONY: build split check test signoff pending handset sweep s3_sweep layout_plots clean
 
 # BUILD
 CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
