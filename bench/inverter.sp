@@ -81,6 +81,14 @@ save v(xbank.ck0) v(xbank.ck1) v(xbank.ck2) v(xbank.ck3) v(xbank.ck4) v(xbank.ck
 save v(xbank.ck8) v(xbank.ck9) v(xbank.ck10) v(xbank.ck11) v(xbank.ck12) v(xbank.ck13) v(xbank.ck14) v(xbank.ck15)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(dp) v(dn) v(vdd) v(out) i(vvdd) i(vload)
+save v(xbank.xs0.sp) v(xbank.xs0.sn) v(xbank.xs0.xp) v(xbank.xs0.xn) v(xbank.xs1.sp) v(xbank.xs1.sn) v(xbank.xs1.xp) v(xbank.xs1.xn)
+save v(xbank.xs2.sp) v(xbank.xs2.sn) v(xbank.xs2.xp) v(xbank.xs2.xn) v(xbank.xs3.sp) v(xbank.xs3.sn) v(xbank.xs3.xp) v(xbank.xs3.xn)
+save v(xbank.xs4.sp) v(xbank.xs4.sn) v(xbank.xs4.xp) v(xbank.xs4.xn) v(xbank.xs5.sp) v(xbank.xs5.sn) v(xbank.xs5.xp) v(xbank.xs5.xn)
+save v(xbank.xs6.sp) v(xbank.xs6.sn) v(xbank.xs6.xp) v(xbank.xs6.xn) v(xbank.xs7.sp) v(xbank.xs7.sn) v(xbank.xs7.xp) v(xbank.xs7.xn)
+save v(xbank.xs8.sp) v(xbank.xs8.sn) v(xbank.xs8.xp) v(xbank.xs8.xn) v(xbank.xs9.sp) v(xbank.xs9.sn) v(xbank.xs9.xp) v(xbank.xs9.xn)
+save v(xbank.xs10.sp) v(xbank.xs10.sn) v(xbank.xs10.xp) v(xbank.xs10.xn) v(xbank.xs11.sp) v(xbank.xs11.sn) v(xbank.xs11.xp) v(xbank.xs11.xn)
+save v(xbank.xs12.sp) v(xbank.xs12.sn) v(xbank.xs12.xp) v(xbank.xs12.xn) v(xbank.xs13.sp) v(xbank.xs13.sn) v(xbank.xs13.xp) v(xbank.xs13.xn)
+save v(xbank.xs14.sp) v(xbank.xs14.sn) v(xbank.xs14.xp) v(xbank.xs14.xn) v(xbank.xs15.sp) v(xbank.xs15.sn) v(xbank.xs15.xp) v(xbank.xs15.xn)
 tran 1p 22n 0 5p
 
 let ck0 = v(xbank.ck0)

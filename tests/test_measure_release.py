@@ -76,11 +76,11 @@ def test_missing_column_fails(tmp_path):
     assert result.returncode != 0 and "il" in result.stderr and not result.stdout
 
 
-def test_switch_that_never_opens_fails(tmp_path):
+def test_switch_that_never_opens_gives_no_figure(tmp_path, capsys):
     wave = bench([-20e-12])
     wave["s3g"] = np.full_like(wave["time"], 3.0)
-    with pytest.raises(measure_release.MeasureError, match="releases in a window"):
-        run(tmp_path, wave)
+    assert run(tmp_path, wave) == {}
+    assert "0 rise releases in a window of 5 cycles" in capsys.readouterr().err
 
 
 def test_garbled_wave_fails(tmp_path):

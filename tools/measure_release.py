@@ -16,6 +16,10 @@ ZERO_SEARCH = 150e-12
 SLOPE_SPAN = 20e-12
 
 
+def note(text):
+    print(f"note: {text}", file=sys.stderr)
+
+
 def releases(time, drive):
     index = np.nonzero((drive[:-1] >= GATE_OFF) & (drive[1:] < GATE_OFF))[0]
     step = drive[index + 1] - drive[index]
@@ -49,10 +53,14 @@ def release_figures(wave, vdd, window):
     for instant in instants:
         rising = np.interp(instant, time, wave["out"]) > vdd / 2
         rows[rising].append(time_from_zero(time, wave["il"], instant))
+    # A switch that does not open once an edge leaves its figures out, so their rows fail
+    # as not measured while the bench's other figures are still judged.
     result = []
     for name, rising in (("rise", True), ("fall", False)):
         if len(rows[rising]) != window.cycles:
-            raise MeasureError(f"{len(rows[rising])} {name} releases in a window of {window.cycles} cycles")
+            note(f"{len(rows[rising])} {name} releases in a window of {window.cycles} cycles: "
+                 f"release_{name}_ps and release_{name}_ma are not measured")
+            continue
         delays, currents = np.array(rows[rising]).T
         worst = delays[np.argmax(np.abs(delays))]
         result += [(f"release_{name}_ps", worst * 1e12), (f"release_{name}_ma", np.max(np.abs(currents)) * 1e3)]
