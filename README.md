@@ -28,7 +28,86 @@ Icarus. The comparator is drawn (`layout/`) from the kit's device generators, an
 whole-driver bench simulates its extraction; the other blocks are still schematics with
 junction areas and estimated wire loads.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below is from `signoff run signoff/sadrim.toml` as CI runs it (`make check`)
+on commit 12fedc7, on the schematics with the comparator's extraction, unless the row
+says otherwise. The clock rows come from the clock bench, which wakes with C_ER empty,
+calibrates through the logic, runs, powers down with C_ER discharged and wakes again.
+In that run the search ended at code 0 at every corner, because DEC never rose (open
+item `search_timing`), so the clock rows are judged at code 0, not at the optimum.
+Every corner's figure is in `build/signoff/sadrim/spec/values.csv` after a run.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function_typical: slicer errors, handset bench, code 8 | 0 | 0 | | | | met |
+| function: slicer errors after the wake | 0 | 0 | 0 | 0 | 0 | met |
+| flat_top, x Vdd | at least 0.95 | 0.961 | 0.945 | 0.940 | 0.976 | open |
+| flat_bottom, x Vdd | at most 0.05 | 0.034 | 0.051 | 0.072 | 0.048 | open |
+| rise, ps | at most 250 | 232 | 295 | 271 | 194 | open |
+| fall, ps | at most 250 | 221 | 248 | 264 | 222 | open |
+| energy, C_L Vdd^2 | at most 0.85 | 1.72 | 1.60 | 1.67 | 1.77 | open |
+| power, mW | at most 3.2 | 2.78 | | | | met |
+| powerdown, uA | at most 5 | 1.58 | 1.96 | 2.16 | 2.20 | met |
+| wake, ns | at most 200 | none | none | none | none | open |
+| reservoir, % | at most 2 | 13.0 | 20.9 | 17.4 | 3.7 | open |
+| offset sigma, 30 samples, mV (extracted) | at most 8 | 7.6 | | | | met |
+| tapered inverter, same load, C_L Vdd^2 | | 1.18 | | | | reference |
+
+"None" means that no run of good phases followed either wake, so the bench prints the
+record's length plus 1 us (1402 ns). DONE rose 149.4 ns after EN at both wakes at every
+corner.
+
+The handset bench at tt (code 8, run mode, C_ER preset) gives rise 188 ps, fall 208 ps,
+top 0.973 Vdd, bottom 0.016 Vdd, a C_ER error of 0.75 %, 1.29 C_L Vdd^2 and 2.09 mW
+(`signoff sim signoff/sadrim.toml handset --corner tt`). Its own rows:
+
+| row | limit | tt | status |
+|---|---|---|---|
+| release_rise, ps from the current zero | -24.5 to 24.5 | 5.0 | met |
+| release_fall, ps from the current zero | -24.5 to 24.5 | 14.6 | met |
+| device_voltage, V | at most 1.98 | 2.04 | open |
+| junction_bias, V | at most 0.3 | 0.32 | open |
+| lx_window, V | at most 0.3 | 0.09 | met |
+
+The clock bench's device rows (at most 1.98 V and 0.3 V through every mode) are open at
+2.45 to 2.72 V and 0.75 to 1.02 V, both on the freewheel switch while LX rings in the
+wait and the search.
+
+### Energy ledger
+
+Each block on its own supply, from the energy bench (run mode, code 8 at tt and
+ss_hot, C_L Vdd^2 per cycle, the change of C_ER's stored energy taken off the total):
+
+| block | first cut, tt | tt | budget, tt | ss_hot | budget, ss_hot |
+|---|---|---|---|---|---|
+| S3 switch | 1.36 | 0.254 | 0.28 | 0.253 | 0.29 |
+| top-up through S1 | 0.54 | 0.574 | 0.28 | 0.710 | 0.35 |
+| S1 and S2 gates and pre-drivers | 0.19 | 0.144 | 0.13 | 0.145 | 0.13 |
+| timing and delay line | 0.46 | 0.291 | 0.05 | 0.294 | 0.05 |
+| precharge buffer and comparator (VDDA) | 0.03 | 0.029 | 0.03 | 0.007 | 0.03 |
+| total | 2.57 | 1.29 | 0.77 | 1.40 | 0.85 |
+
+The switch's own line is met; the top-up is not, because the switch takes 200 ps or
+more to lift its gate and the closing clamp must therefore lead the release by 203 to
+269 ps to keep the edges under 250 ps. The timing block and the line are six times over
+their share; the S3 pulse path, with about 30 fF on S3ON pulsed twice a cycle, is the
+largest part. Each attempt and its figures are in `doc/failures.rst`.
+
+![Clock at the slicers, handset bench at tt, code 8](doc/handset_tt.png)
+
+### Drawn comparator
+
+The comparator is drawn by `layout/comparator.tcl` from the kit's device generators
+(one row of single-finger devices, the input pair and the holds in common-centroid
+order with dummies at the ends, metal3 channels). It passes the kit's KLayout and
+Magic DRC and LVS in `signoff run signoff/sadrim_comparator.toml`, covers 7,600 um2,
+and meets its offset row after extraction. Its plot (`make layout_plots`, written by
+`tools/plot_layout.py`):
+
+![Comparator layout](doc/comparator_layout.png)
+
+The open items, each with its reason, are in `signoff/pending`; CI prints them last.
 
 ## Blocks
 
