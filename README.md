@@ -101,7 +101,7 @@ largest part. Each attempt and its figures are in `doc/failures.rst`.
 The comparator is drawn by `layout/comparator.tcl` from the kit's device generators
 (one row of single-finger devices, the input pair and the holds in common-centroid
 order with dummies at the ends, metal3 channels). It passes the kit's KLayout and
-Magic DRC and LVS in `signoff run signoff/sadrim_comparator.toml`, covers 7,600 um2,
+Magic DRC and LVS in `signoff run signoff/sadrim_comparator.toml`, covers 7,760 um2,
 and meets its offset row after extraction. Its plot (`make layout_plots`, written by
 `tools/plot_layout.py`):
 
