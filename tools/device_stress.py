@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from check_netlists import logical_lines
+
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8$")
 # gate-source, gate-drain and drain-source; gate-body in accumulation
 OXIDE_LIMIT = 1.98
@@ -14,16 +16,6 @@ JUNCTION_LIMIT = 0.3
 
 class StressError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def read_cells(paths):
