@@ -388,6 +388,27 @@ def lowest_output(wave, vdd):
 
 # COMMAND LINE
 
+# The wave table and the supply default to the sign-off run's folder and corner.
+def run_defaults(parser, options):
+    if options.wave is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            parser.error("give --wave, or set SIGNOFF_DIR")
+        options.wave = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
+    if options.vdd is None:
+        try:
+            options.vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            parser.error("give --vdd, or set SIGNOFF_VDD")
+
+
+def print_figures(tool, compute, options):
+    try:
+        for name, value in compute(options):
+            print(f"{name} = {value:.6g}")
+    except MeasureError as error:
+        sys.exit(f"{tool}: {error}")
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Figures of a clock driver bench from its wave table.")
     parser.add_argument("--wave", default=None)
@@ -400,15 +421,7 @@ def arguments(argv):
     parser.add_argument("--no-reservoir", action="store_true",
                         help="the driver has no reservoir node (reference benches): skip cer")
     options = parser.parse_args(argv)
-    if options.wave is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            parser.error("give --wave, or set SIGNOFF_DIR")
-        options.wave = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
-    if options.vdd is None:
-        try:
-            options.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            parser.error("give --vdd, or set SIGNOFF_VDD")
+    run_defaults(parser, options)
     if not (options.vdd > 0 and options.period > 0 and options.cload > 0):
         parser.error("vdd, period and cload must be positive")
     if options.wake and options.no_reservoir:
@@ -475,12 +488,7 @@ def figures(options):
 
 
 def main(argv=None):
-    options = arguments(argv)
-    try:
-        for name, value in figures(options):
-            print(f"{name} = {value:.6g}")
-    except MeasureError as error:
-        sys.exit(f"measure_clock: {error}")
+    print_figures("measure_clock", figures, arguments(argv))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Energy per cycle of each block from the energy bench's wave table."""
 import argparse
-import os
-import sys
 
 import numpy as np
 
-from measure_clock import MeasureError, Window, energy_per_cycle, read_wave, require
+from measure_clock import (MeasureError, Window, energy_per_cycle, print_figures, read_wave, require,
+                           run_defaults)
 
 # figure name, supplies that feed it
 BLOCKS = [
@@ -52,15 +51,7 @@ def arguments(argv):
     parser.add_argument("--cload", type=float, default=1e-12)
     parser.add_argument("--reservoir", type=float, default=8e-12, help="C_ER, farad")
     options = parser.parse_args(argv)
-    if options.wave is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            parser.error("give --wave, or set SIGNOFF_DIR")
-        options.wave = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
-    if options.vdd is None:
-        try:
-            options.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            parser.error("give --vdd, or set SIGNOFF_VDD")
+    run_defaults(parser, options)
     if not (options.vdd > 0 and options.period > 0 and options.cload > 0 and options.reservoir > 0):
         parser.error("vdd, period, cload and reservoir must be positive")
     return options
@@ -74,12 +65,7 @@ def figures(options):
 
 
 def main(argv=None):
-    options = arguments(argv)
-    try:
-        for name, value in figures(options):
-            print(f"{name} = {value:.6g}")
-    except MeasureError as error:
-        sys.exit(f"measure_energy: {error}")
+    print_figures("measure_energy", figures, arguments(argv))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Inductor current at each S3 release and the release's time from the current zero."""
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from measure_clock import MeasureError, Window, read_wave, require
+from measure_clock import MeasureError, Window, print_figures, read_wave, require, run_defaults
 
 # gate drive of the main NMOS over the lower of its channel ends at which it counts as open
 GATE_OFF = 0.45
@@ -75,15 +74,7 @@ def arguments(argv):
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("--period", type=float, default=2e-9)
     options = parser.parse_args(argv)
-    if options.wave is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            parser.error("give --wave, or set SIGNOFF_DIR")
-        options.wave = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
-    if options.vdd is None:
-        try:
-            options.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            parser.error("give --vdd, or set SIGNOFF_VDD")
+    run_defaults(parser, options)
     if not (options.vdd > 0 and options.period > 0):
         parser.error("vdd and period must be positive")
     return options
@@ -97,12 +88,7 @@ def figures(options):
 
 
 def main(argv=None):
-    options = arguments(argv)
-    try:
-        for name, value in figures(options):
-            print(f"{name} = {value:.6g}")
-    except MeasureError as error:
-        sys.exit(f"measure_release: {error}")
+    print_figures("measure_release", figures, arguments(argv))
 
 
 if __name__ == "__main__":
