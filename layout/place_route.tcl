@@ -345,3 +345,120 @@ proc lay::finish {bbox ports {first {}}} {
     lay::route [expr {$bottom - 110}] [expr {$top + 110}] $first
     lay::ports $ports
 }
+
+# WIDE STRAPS
+# Nets that carry the load current leave the channels: their low pins go down on metal2 past
+# the low channel onto a metal3 strap of their own below it, each pin through a double via1 at
+# its pad and a via2 column on the strap. straps is {{net width_um} ...}, nearest strap first;
+# every pin of a strapped net must be low. For rows without capacitors.
+proc lay::strapped {bbox ports first straps} {
+    variable pins
+    variable labels
+    lassign $bbox left bottom right top
+    set names {}
+    foreach strap $straps { lappend names [lindex $strap 0] }
+    set kept {}
+    set taken {}
+    foreach pin $pins {
+        lassign $pin net x y s layer
+        if {[lsearch $names $net] < 0} { lappend kept $pin; continue }
+        if {$s ne "low" || $layer ne "m2"} { error "strapped net $net has a pin that is not low on metal2" }
+        lappend taken $pin
+    }
+    set pins $kept
+    set lowtop [expr {$bottom - 110}]
+    lassign [lay::route $lowtop [expr {$top + 110}] $first] lowdepth highdepth
+    set pins [concat $kept $taken]
+    variable barlabels
+    if {[info exists barlabels]} {
+        dict for {net place} $barlabels { if {![dict exists $labels $net]} { dict set labels $net $place } }
+    }
+
+    # straps below the deepest track
+    set y [expr {$lowtop - 60 - max($lowdepth - 1, 0) * 160 - 36 - 100}]
+    foreach strap $straps {
+        lassign $strap net width
+        set xs {}
+        foreach pin $taken { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
+        if {![llength $xs]} { error "strapped net $net has no pins" }
+        set height [lay::u $width]
+        set y1 [expr {$y - $height}]
+        lay::paintbox metal3 [expr {[tcl::mathfunc::min {*}$xs] - 60}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 60}] $y
+        foreach pin $taken {
+            lassign $pin pnet x py
+            if {$pnet ne $net} continue
+            lay::paintbox metal1 [expr {$x - 26}] [expr {$py - 114}] [expr {$x + 26}] [expr {$py + 38}]
+            lay::paintbox metal2 [expr {$x - 26}] [expr {$py - 114}] [expr {$x + 26}] [expr {$py + 38}]
+            lay::paintbox m2c [expr {$x - 26}] [expr {$py - 102}] [expr {$x + 26}] [expr {$py + 26}]
+            lay::paintbox metal2 [expr {$x - 28}] [expr {$y1 + 8}] [expr {$x + 28}] $py
+            lay::paintbox m3c [expr {$x - 28}] [expr {$y1 + 20}] [expr {$x + 28}] [expr {$y - 20}]
+        }
+        dict set labels $net [list [expr {[tcl::mathfunc::min {*}$xs]}] [expr {($y + $y1) / 2}]]
+        puts "STRAP $net [expr {[tcl::mathfunc::min {*}$xs] / 200.0}] [expr {[tcl::mathfunc::max {*}$xs] / 200.0}] $width"
+        set y [expr {$y1 - 80}]
+    }
+    lay::ports $ports
+}
+
+# LOCAL GATE BARS
+# The gate pins of each named net are joined on a metal3 bar just above the tallest of them
+# instead of in the high channel, so that a fast input or a stage between short devices keeps
+# short risers. A net with low pins as well reaches its bar on a metal4 column from its low
+# track. Call before lay::strapped, which labels a net that is on a bar alone.
+proc lay::bars {bbox nets} {
+    variable pins
+    variable barlabels {}
+    lassign $bbox left bottom right top
+    set columns {}
+    set placed {}
+    foreach pin $pins { if {[lindex $pin 4] eq "m4"} { lappend columns [lindex $pin 1] } }
+    foreach net $nets {
+        set kept {}
+        set high {}
+        set every {}
+        foreach pin $pins {
+            lassign $pin pnet x y s layer
+            if {$pnet eq $net} { lappend every $x }
+            if {$pnet eq $net && $s eq "high"} { lappend high $pin } else { lappend kept $pin }
+        }
+        if {![llength $high]} { error "bar net $net has no gate pins" }
+        set xs {}
+        set ys {}
+        foreach pin $high { lappend xs [lindex $pin 1]; lappend ys [lindex $pin 2] }
+        set ty [expr {[tcl::mathfunc::max {*}$ys] + 120}]
+        if {$ty + 45 + 60 > $top + 110 + 60 - 36} { error "bar net $net stands too high for a bar" }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 45}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 45}]
+        foreach pin $high {
+            lassign $pin pnet x y
+            lay::paintbox metal2 [expr {$x - 26}] $y [expr {$x + 26}] $ty
+            lay::via2 $x $ty
+        }
+        if {[llength $every] > [llength $high]} {
+            set centre [expr {round(([tcl::mathfunc::max {*}$every] + [tcl::mathfunc::min {*}$every]) / 2.0)}]
+            for {set step 0} {1} {incr step 20} {
+                set found 0
+                foreach x [list [expr {$centre + $step}] [expr {$centre - $step}]] {
+                    set clear 1
+                    foreach u $columns { if {abs($x - $u) < 200} { set clear 0; break } }
+                    if {$clear} { set found 1; break }
+                }
+                if {$found} break
+            }
+            lappend columns $x
+            lay::via3 $x $ty
+            lappend kept [list $net $x $ty low m4]
+            set x1 [expr {min($x1, $x - 45)}]
+            set x2 [expr {max($x2, $x + 45)}]
+        }
+        foreach other $placed {
+            lassign $other ox1 ox2 oy
+            if {$x1 < $ox2 + 60 && $ox1 < $x2 + 60 && abs($ty - $oy) < 150} { error "bar net $net comes too close to another bar" }
+        }
+        lappend placed [list $x1 $x2 $ty]
+        lay::paintbox metal3 $x1 [expr {$ty - 36}] $x2 [expr {$ty + 36}]
+        dict set barlabels $net [list [lindex $xs 0] $ty]
+        puts "BAR $net [expr {$x1 / 200.0}] [expr {$x2 / 200.0}] [expr {$ty / 200.0}]"
+        set pins $kept
+    }
+}
