@@ -30,11 +30,4 @@ xb2n G2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 * 1.5 um: 3.5x the first stage
 xb2p G2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 3 um: twice the NMOS
-
-* WIRE ESTIMATES
-cwg1 G1 VSS 10f
-cwg2 G2 VSS 5f
-cwa A1 VSS 1f
-cwa2 A2 VSS 2f
-cwb B1 VSS 1f
 .ends clamp
