@@ -4,9 +4,30 @@ namespace eval lay {
     variable spans {}
     variable rowtop 0
     variable links {}
+    variable widths {}
+    variable pack 0
+    variable tracks {}
+    variable boxes {}
 }
 
 proc lay::u {value} { return [expr {round($value * 200)}] }
+
+# A size in um on the 5 nm grid.
+proc lay::grid {value} { return [expr {round($value * 200) / 200.0}] }
+
+# WIDE TRACKS
+# A net given a width (um) here gets tracks that wide, which share no slot with another net,
+# and its pins and links reach them through a column of vias across the whole track.
+proc lay::wide {net width} {
+    variable widths
+    dict set widths $net [lay::u $width]
+}
+
+proc lay::half {net} {
+    variable widths
+    if {[dict exists $widths $net]} { return [expr {[dict get $widths $net] / 2}] }
+    return 36
+}
 
 proc lay::paintbox {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
@@ -148,6 +169,18 @@ proc lay::via3 {cx cy} {
     lay::paintbox via3 [expr {$cx - 32}] [expr {$cy - 32}] [expr {$cx + 32}] [expr {$cy + 32}]
 }
 
+# A column of vias from a metal2 or metal4 pin across a wide metal3 track at y with its half
+# width; Magic cuts the contact area into as many vias as fit.
+proc lay::viacolumn {layer cx cy half} {
+    if {$layer eq "m4"} {
+        lay::paintbox metal4 [expr {$cx - 45}] [expr {$cy - $half}] [expr {$cx + 45}] [expr {$cy + $half}]
+        lay::paintbox via3 [expr {$cx - 32}] [expr {$cy - $half + 13}] [expr {$cx + 32}] [expr {$cy + $half - 13}]
+    } else {
+        lay::paintbox metal2 [expr {$cx - 28}] [expr {$cy - $half - 4}] [expr {$cx + 28}] [expr {$cy + $half + 4}]
+        lay::paintbox m3c [expr {$cx - 28}] [expr {$cy - $half + 8}] [expr {$cx + 28}] [expr {$cy + $half - 8}]
+    }
+}
+
 # MIM CAPACITOR
 # Both plates leave upwards on metal4 into the low channel; nets is {top bottom}.
 proc lay::mim {name w l x y nets} {
@@ -197,12 +230,16 @@ proc lay::topname {} { return [lindex [cellname list top] 0] }
 proc lay::route {lowtop hightop first {last {VDD VDDA VSS}}} {
     variable pins
     variable labels {}
+    variable pack
+    variable tracks {}
+    variable settled
+    array unset settled
     set pitch 160
     set used {}
     foreach pin $pins {
         lassign $pin net x y s layer
         lappend at($s,$net) $x
-        if {$layer eq "m4"} { lappend used $x }
+        if {$layer in {m4 m4cap}} { lappend used $x }
         lappend every($net) $x
     }
     # links between the channels
@@ -210,6 +247,12 @@ proc lay::route {lowtop hightop first {last {VDD VDDA VSS}}} {
     foreach net [array names every] {
         if {![info exists at(low,$net)] || ![info exists at(high,$net)]} continue
         set centre [expr {round([tcl::mathfunc::max {*}$every($net)] / 2.0 + [tcl::mathfunc::min {*}$every($net)] / 2.0)}]
+        if {$pack} {
+            # packed: where the two channels' spans overlap, or in the gap between them
+            set inner [expr {max([tcl::mathfunc::min {*}$at(low,$net)], [tcl::mathfunc::min {*}$at(high,$net)])}]
+            set outer [expr {min([tcl::mathfunc::max {*}$at(low,$net)], [tcl::mathfunc::max {*}$at(high,$net)])}]
+            set centre [expr {round(($inner + $outer) / 2.0)}]
+        }
         for {set step 0} {1} {incr step 20} {
             set found 0
             foreach x [list [expr {$centre + $step}] [expr {$centre - $step}]] {
@@ -233,20 +276,45 @@ proc lay::route {lowtop hightop first {last {VDD VDDA VSS}}} {
         foreach net [lsort $nets] { if {[lsearch $ordered $net] < 0 && [lsearch $last $net] < 0} { lappend ordered $net } }
         foreach net $last { if {[lsearch $nets $net] >= 0 && [lsearch $ordered $net] < 0} { lappend ordered $net } }
         set ends {}
+        set slots {}
         foreach net $ordered {
             set x1 [expr {[tcl::mathfunc::min {*}$at($side,$net)] - 45}]
             set x2 [expr {[tcl::mathfunc::max {*}$at($side,$net)] + 45}]
-            set k 0
-            while {$k < [llength $ends] && [lindex $ends $k] + 80 > $x1} { incr k }
-            if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
-            if {$side eq "low"} {
-                set ty [expr {$lowtop - 60 - $k * $pitch}]
+            set half [lay::half $net]
+            if {$pack} {
+                set offset [lay::settle $side $x1 $x2 $half $hightop]
+                set k [expr {round(($offset - 60) / double($pitch))}]
             } else {
-                set ty [expr {$hightop + 60 + $k * $pitch}]
+                set k 0
+                if {$half > 36} {
+                    set k [llength $ends]
+                } else {
+                    while {$k < [llength $ends] && [lindex $ends $k] + 80 > $x1} { incr k }
+                }
+                if {$k == [llength $ends]} {
+                    lappend ends $x2
+                    # a new track lies a pitch beyond the last, wider by the excess of both
+                    if {$k == 0} {
+                        set offset [expr {$half + 24}]
+                    } else {
+                        lassign [lindex $slots end] lastoffset lasthalf
+                        set offset [expr {$lastoffset + $lasthalf + $pitch - 72 + $half}]
+                    }
+                    lappend slots [list $offset $half]
+                } else {
+                    lset ends $k $x2
+                }
+                set offset [lindex $slots $k 0]
+            }
+            if {$side eq "low"} {
+                set ty [expr {$lowtop - $offset}]
+            } else {
+                set ty [expr {$hightop + $offset}]
             }
             set row($side,$net) $ty
+            lappend tracks [list $side $net $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]]
             puts "TRACK $side $net $k [expr {$x1/200.0}] [expr {$x2/200.0}]"
-            lay::paintbox metal3 $x1 [expr {$ty - 36}] $x2 [expr {$ty + 36}]
+            lay::paintbox metal3 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
             if {![dict exists $labels $net]} { dict set labels $net [list [lindex $at($side,$net) 0] $ty] }
         }
         set depth($side) [llength $ends]
@@ -254,7 +322,18 @@ proc lay::route {lowtop hightop first {last {VDD VDDA VSS}}} {
     foreach pin $pins {
         lassign $pin net x y s layer
         set ty $row($s,$net)
-        if {$layer eq "m4"} {
+        set half [lay::half $net]
+        if {$layer eq "m4cap"} {
+            if {$half > 36} { lay::viacolumn m4 $x $ty $half } else { lay::via3 $x $ty }
+        } elseif {$half > 36} {
+            set far [expr {$s eq "low" ? $ty - $half : $ty + $half}]
+            if {$layer eq "m4"} {
+                lay::paintbox metal4 [expr {$x - 45}] [expr {min($y, $far)}] [expr {$x + 45}] [expr {max($y, $far)}]
+            } else {
+                lay::paintbox metal2 [expr {$x - 26}] [expr {min($y, $far)}] [expr {$x + 26}] [expr {max($y, $far)}]
+            }
+            lay::viacolumn $layer $x $ty $half
+        } elseif {$layer eq "m4"} {
             lay::paintbox metal4 [expr {$x - 45}] [expr {min($y, $ty)}] [expr {$x + 45}] [expr {max($y, $ty)}]
             lay::via3 $x $ty
         } else {
@@ -265,11 +344,105 @@ proc lay::route {lowtop hightop first {last {VDD VDDA VSS}}} {
     dict for {net x} $links {
         set lo $row(low,$net)
         set hi $row(high,$net)
-        lay::via3 $x $lo
-        lay::via3 $x $hi
-        lay::paintbox metal4 [expr {$x - 45}] [expr {$lo - 45}] [expr {$x + 45}] [expr {$hi + 45}]
+        set half [lay::half $net]
+        if {$half > 36} {
+            lay::viacolumn m4 $x $lo $half
+            lay::viacolumn m4 $x $hi $half
+            lay::paintbox metal4 [expr {$x - 45}] [expr {$lo - $half}] [expr {$x + 45}] [expr {$hi + $half}]
+        } else {
+            lay::via3 $x $lo
+            lay::via3 $x $hi
+            lay::paintbox metal4 [expr {$x - 45}] [expr {$lo - 45}] [expr {$x + 45}] [expr {$hi + 45}]
+        }
     }
     return [list $depth(low) $depth(high)]
+}
+
+# PACKED CHANNELS
+# With pack set, each track settles as close to the row as the tracks already laid allow
+# along its own length, instead of taking a whole slot; returns its centre's distance from
+# the channel's edge.
+proc lay::settle {side x1 x2 half {hightop 0}} {
+    variable settled
+    variable boxes
+    if {![info exists settled($side)]} { set settled($side) {} }
+    set offset [expr {24 + $half}]
+    # above the row a track starts over the tallest device under it alone
+    if {$side eq "high"} {
+        set local {}
+        foreach b $boxes {
+            lassign $b bx1 by1 bx2 by2
+            if {$bx2 < $x1 - 100 || $bx1 > $x2 + 100} continue
+            lappend local $by2
+        }
+        if {[llength $local]} { incr offset [expr {[tcl::mathfunc::max {*}$local] + 110 - $hightop}] }
+    }
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach laid $settled($side) {
+            lassign $laid lx1 lx2 loffset lhalf
+            if {$lx1 - 80 >= $x2 || $x1 >= $lx2 + 80} continue
+            if {abs($offset - $loffset) < $half + $lhalf + 88} {
+                set offset [expr {$loffset + $lhalf + 88 + $half}]
+                set moved 1
+            }
+        }
+    }
+    lappend settled($side) [list $x1 $x2 $offset $half]
+    return $offset
+}
+
+# Packed channels for the row, then the capacitors just below the deepest track over each,
+# their plates reaching their tracks on metal4, then the port labels.
+proc lay::finishpacked {bbox ports {first {}}} {
+    variable pins
+    variable caps
+    variable pack
+    variable tracks
+    set pack 1
+    lassign $bbox left bottom right top
+    set lowtop [expr {$bottom - 110}]
+    set x $left
+    set placed {}
+    foreach entry $caps {
+        lassign $entry name kind w l nets place
+        set x [expr {max($x, $place)}]
+        set count [llength $pins]
+        set b [lay::mim $name $w $l $x [expr {$lowtop - 40000}] $nets]
+        set plates [lrange $pins $count end]
+        set pins [lrange $pins 0 [expr {$count - 1}]]
+        foreach plate $plates {
+            lassign $plate net px py
+            lappend pins [list $net $px $lowtop low m4cap]
+        }
+        lappend placed [list $name $b $plates]
+        set x [expr {[lindex $b 2] + 400}]
+    }
+    lay::route $lowtop [expr {$top + 110}] $first
+    foreach cap $placed {
+        lassign $cap name b plates
+        lassign $b cx1 cy1 cx2 cy2
+        set floor $lowtop
+        foreach track $tracks {
+            lassign $track side net tx1 ty1 tx2 ty2
+            if {$side ne "low" || $tx2 < $cx1 - 200 || $tx1 > $cx2 + 200} continue
+            set floor [expr {min($floor, $ty1)}]
+        }
+        set dy [expr {$floor - 300 - $cy2}]
+        select cell $name
+        move by 0 $dy
+        select clear
+        foreach plate $plates {
+            lassign $plate net px py
+            foreach track $tracks {
+                lassign $track side tnet tx1 ty1 tx2 ty2
+                if {$side ne "low" || $tnet ne $net || $px < $tx1 || $px > $tx2} continue
+                lay::paintbox metal4 [expr {$px - 45}] [expr {$py + $dy}] [expr {$px + 45}] [expr {($ty1 + $ty2) / 2}]
+            }
+        }
+    }
+    lay::ports $ports
 }
 
 # A port label on each named net's metal3 track.
@@ -292,6 +465,7 @@ proc lay::ports {names} {
 proc lay::row {entries x0 y0 {gap 100} {mixed 300}} {
     variable caps {}
     variable well
+    variable boxes
     set x $x0
     set previous {}
     set left $x0
@@ -310,6 +484,7 @@ proc lay::row {entries x0 y0 {gap 100} {mixed 300}} {
         }
         if {[llength $previous] && [lindex $previous 0] ne $kind} { set x [expr {$x + $mixed - $gap}] }
         set b [lay::mos $name $kind $w $l $x $y0 $nets]
+        lappend boxes $b
         if {$kind eq "pfet" && [llength $previous] && [lindex $previous 0] eq "pfet" && [lindex $previous 1] eq $body} {
             lassign [lindex $previous 2] px1 py1 px2 py2
             lassign $well wx1 wy1 wx2 wy2
@@ -334,7 +509,9 @@ proc lay::finish {bbox ports {first {}}} {
         if {[lindex $pin 3] eq "low" && [lsearch $lownets [lindex $pin 0]] < 0} { lappend lownets [lindex $pin 0] }
     }
     foreach entry $caps { foreach net [lindex $entry 4] { if {[lsearch $lownets $net] < 0} { lappend lownets $net } } }
-    set capy [expr {$bottom - 110 - 160 * [llength $lownets] - 400}]
+    set extra 0
+    foreach net $lownets { incr extra [expr {2 * [lay::half $net] - 72}] }
+    set capy [expr {$bottom - 110 - 160 * [llength $lownets] - $extra - 400}]
     set x $left
     foreach entry $caps {
         lassign $entry name kind w l nets place
