@@ -8,7 +8,7 @@ CODES ?= 0,2,4,6,8,10,12,16
 # BUILD
 CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
 CELL_FILES := $(CELLS:%=circuit/%.spice)
-DRAWN := comparator
+DRAWN := comparator s3_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 build: build/rtl/sadrim_cal.vvp $(DRAWN:%=build/layout/%.gds)

@@ -62,13 +62,4 @@ xfp LX FWB CER VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11
 xfin FWB FW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfip FWB FW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE ESTIMATES
-cwg G VSS {0.25e-15*w}
-cwt T VSS {0.3e-15*w}
-cwb B VSS {0.5e-15*w}
-cwp P VSS 2f
-cwx X VSS 3f
-cwlx LX VSS 20f
-cwonb ONB VSS 4f
-cwhold HOLD VSS 2f
 .ends s3_switch
