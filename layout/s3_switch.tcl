@@ -24,13 +24,13 @@ lappend entries {xfip pfet 2 0.15 {FWB FW VDD VDD}}
 foreach unit {0 1 2 3} { lappend entries [list xfp$unit pfet 5 0.15 {LX FWB CER VDD}] }
 foreach unit {0 1} { lappend entries [list xfn$unit nfet 5 0.15 {LX FW CER VSS}] }
 foreach unit {0 1 2 3 4 5 6 7} { lappend entries [list xmn$unit nfet $main 0.15 {LX G OUT VSS}] }
-lappend entries [list xcb mim $plate $plate {T B}]
-foreach unit {0 1} { lappend entries [list xmp1$unit pfet $refill 0.15 {VDD G T T}] }
-foreach unit {0 1} { lappend entries [list xmp2$unit pfet $share 0.18 {G P T T}] }
-lappend entries {xmp3 pfet 0.5 0.3 {P G T T}}
-lappend entries [list xmc nfet $cascode 0.15 {G VDD X VSS}]
 lappend entries {xmnp nfet 0.5 0.3 {P G B VSS}}
 lappend entries [list xtb nfet $pulldown 0.15 {B G OUT VSS}]
+lappend entries [list xcb mim $plate $plate {T B}]
+foreach unit {0 1} { lappend entries [list xmp1$unit pfet $refill 0.15 {VDD G T T}] }
+lappend entries {xmp3 pfet 0.5 0.3 {P G T T}}
+foreach unit {0 1} { lappend entries [list xmp2$unit pfet $share 0.18 {G P T T}] }
+lappend entries [list xmc nfet $cascode 0.15 {G VDD X VSS}]
 lappend entries {xmnon nfet 2 0.15 {P ON B VSS}}
 lappend entries [list xbd nfet $pulldown 0.15 {B HOLD VSS VSS}]
 lappend entries [list xtp pfet $lift 0.15 {B HOLD OUT VDD}]
