@@ -50,8 +50,9 @@ xh3 HOLD ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58
 xh4 HOLD X VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * w/7: pulls the plate to ground at release in about 20 ps
 xbd B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w={w/7} l=0.15 ad={0.041*w} as={0.041*w} pd={w/3.5+0.6} ps={w/3.5+0.6}
-* w/7: plate follows OUT, gate on the boosted G
-xtb B G OUT VSS sky130_fd_pr__nfet_01v8 w={w/7} l=0.15 ad={0.041*w} as={0.041*w} pd={w/3.5+0.6} ps={w/3.5+0.6}
+* w/7: plate follows OUT below VDD - Vt; gate on X, not on G, so that it lets go of OUT
+* as xbd pulls the plate down at release, instead of feeding it from OUT
+xtb B X OUT VSS sky130_fd_pr__nfet_01v8 w={w/7} l=0.15 ad={0.041*w} as={0.041*w} pd={w/3.5+0.6} ps={w/3.5+0.6}
 * w/3.5: lifts the plate to OUT at the start of a falling edge in about 30 ps
 xtp B HOLD OUT VDD sky130_fd_pr__pfet_01v8 w={w/3.5} l=0.15 ad={0.042*w} as={0.042*w} pd={w/1.75+0.6} ps={w/1.75+0.6}
 
