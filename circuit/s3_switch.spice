@@ -5,9 +5,10 @@
 xmn LX G OUT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=8 ad={0.145*w} as={0.181*w} pd={0.29*w+2.3} ps={0.36*w+2.9}
 
 * BOOT CAPACITOR
-* 10x the main gate of 1.83 fF/um, at 2 fF/um2: at 8x the share pulls T 0.35 V under
-* VDD, which forward-biases the drain of xmp1 into its well on T
-xcb T B sky130_fd_pr__cap_mim_m3_1 w={sqrt(9.15*w)-0.15} l={sqrt(9.15*w)-0.15}
+* 13x the main gate of 1.83 fF/um, at 2 fF/um2: at 8x the share pulls T 0.35 V under
+* VDD, which forward-biases the drain of xmp1 into its well on T; 13x holds more of the
+* boost to the current zero
+xcb T B sky130_fd_pr__cap_mim_m3_1 w={sqrt(11.9*w)-0.15} l={sqrt(11.9*w)-0.15}
 * w/2.5: refills T in the 320 ps between a falling and a rising pulse, to 1.70 V; body
 * on T, which rises above VDD
 xmp1 VDD G T T sky130_fd_pr__pfet_01v8 w={w/2.5} l=0.15 nf=2 ad={0.058*w} as={0.116*w} pd={w/2.5+0.6} ps={w/1.25+1.2}
