@@ -12,7 +12,7 @@ set cascode [lay::grid [expr {$w / 5.0}]]
 set pulldown [lay::grid [expr {$w / 7.0}]]
 set pullup [lay::grid [expr {$w / 10.0}]]
 set lift [lay::grid [expr {$w / 3.5}]]
-set plate [lay::grid [expr {sqrt(9.15 * $w) - 0.15}]]
+set plate [lay::grid [expr {sqrt(11.9 * $w) - 0.15}]]
 
 # ROW
 # The freewheel and the main switch share LX at the left. The boot capacitor lies under the
@@ -25,7 +25,6 @@ foreach unit {0 1 2 3} { lappend entries [list xfp$unit pfet 5 0.15 {LX FWB CER 
 foreach unit {0 1} { lappend entries [list xfn$unit nfet 5 0.15 {LX FW CER VSS}] }
 foreach unit {0 1 2 3 4 5 6 7} { lappend entries [list xmn$unit nfet $main 0.15 {LX G OUT VSS}] }
 lappend entries {xmnp nfet 0.5 0.3 {P G B VSS}}
-lappend entries [list xtb nfet $pulldown 0.15 {B G OUT VSS}]
 lappend entries [list xcb mim $plate $plate {T B}]
 foreach unit {0 1} { lappend entries [list xmp1$unit pfet $refill 0.15 {VDD G T T}] }
 lappend entries {xmp3 pfet 0.5 0.3 {P G T T}}
@@ -34,6 +33,7 @@ lappend entries [list xmc nfet $cascode 0.15 {G VDD X VSS}]
 lappend entries {xmnon nfet 2 0.15 {P ON B VSS}}
 lappend entries [list xbd nfet $pulldown 0.15 {B HOLD VSS VSS}]
 lappend entries [list xtp pfet $lift 0.15 {B HOLD OUT VDD}]
+lappend entries [list xtb nfet $pulldown 0.15 {B X OUT VSS}]
 lappend entries {xmpu pfet 2 0.15 {P ON VDD VDD}}
 lappend entries {xh3 pfet 1.5 0.15 {HOLD ON VDD VDD}}
 lappend entries {xh4 pfet 1.5 0.15 {HOLD X VDD VDD}}
