@@ -35,16 +35,27 @@ xp2 M1 B M2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xp3 M2 C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_nor3
 
-.subckt timing_aoi22 A1 A2 B1 B2 Y VDD VSS wn=0.42 wp=0.84
-xna1 Y A1 MA VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xna2 MA A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb1 Y B1 MB VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb2 MB B2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa1 MP A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpa2 MP A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb1 Y B1 MP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb2 Y B2 MP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends timing_aoi22
+* Y = not(E or ((A or B) and S)): NOR3 of A, B and E while S is high; S low forces Y high
+.subckt timing_clamp_rise A B S E Y VDD VSS wn=0.42 wp=3
+xpe M1 E VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb M2 B M1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa Y A M2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xps Y S M1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xne Y E VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xna Y A M3 VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+xnb Y B M3 VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+xns M3 S VSS VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+.ends timing_clamp_rise
+
+* Y = not((A or B) and S): NOR2 of A and B while S is high; S low forces Y high
+.subckt timing_clamp_fall A B S Y VDD VSS wn=0.42 wp=2
+xpa M1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B M1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xps Y S VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna Y A M2 VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+xnb Y B M2 VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+xns M2 S VSS VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+.ends timing_clamp_fall
 
 * transparent while G is low; GB is G's complement
 .subckt timing_latch D G GB Y VDD VSS
@@ -172,34 +183,21 @@ xfwo FWI FW VDD VSS timing_inv wn=2 wp=4
 
 * SEARCH TIMING FROM REFD
 * The chain matches the path from REFD through the switch driver to the release, so
-* its taps track it over corners: A 50 ps before the release, B just after, then the
-* strobe, then the closing clamp. The ten stages from Q3 to M10, about 24 ps each, follow
-* the switch driver, whose gate now takes about 530 ps from REFD to the release.
+* its taps track it over corners: A about 40 ps before the release, B after it while OUT
+* stands still, then the strobe. The switch driver takes about 370 ps from REFD to the
+* release at tt. Hold A's pin comes about 100 ps before the release, since the hold
+* switch inside the comparator opens about 75 ps after its pin.
 * The holds and the strobe end with the delayed REFD, not with R: at the upper codes the
 * release comes after R has fallen, and the StrongARM needs about 300 ps to decide.
 * frozen outside the search
 * 1/2 um as the path it copies; each stage whose output rests low in power-down has a
 * 0.18 um PMOS
 xq1 REFD CMPE Q1 VDD VSS timing_nand2 wn=2 wp=2
-xq2 Q1 Q2 VDD VSS timing_inv lp=0.18
-xq3 Q2 Q3 VDD VSS timing_inv
-xm1 Q3 M1 VDD VSS timing_inv
-xm2 M1 M2 VDD VSS timing_inv
-xm3 M2 M3 VDD VSS timing_inv
-xm4 M3 M4 VDD VSS timing_inv
-xm5 M4 M5 VDD VSS timing_inv
-xm6 M5 M6 VDD VSS timing_inv
-xm7 M6 M7 VDD VSS timing_inv
-xm8 M7 M8 VDD VSS timing_inv
-xm9 M8 M9 VDD VSS timing_inv
-xm10 M9 M10 VDD VSS timing_inv
-xq4 M10 DA VDD VSS timing_inv lp=0.18
+xq4 Q1 DA VDD VSS timing_inv lp=0.18
 xq5 DA Q5 VDD VSS timing_inv
 xq6 Q5 DB VDD VSS timing_inv lp=0.18
 xq7 DB Q7 VDD VSS timing_inv
 xq8 Q7 DS VDD VSS timing_inv lp=0.18
-xq9 DS Q9 VDD VSS timing_inv
-xq10 Q9 DW VDD VSS timing_inv lp=0.18
 * 2/2 um NANDs and 2/4 um outputs: the holds and the strobe take about 15 fF each;
 * each output rests low in power-down
 xha DA CMPE HAB VDD VSS timing_nand2 wn=2 wp=2
@@ -209,18 +207,33 @@ xhbo HBB HOLDB VDD VSS timing_inv wn=2 wp=4 lp=0.18
 xst DS CMPE STB VDD VSS timing_nand2 wn=2 wp=2
 xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 
+* SEARCH CLAMP WINDOWS
+* In the search the rising edge's release, holds and strobe come after REF has fallen, so
+* the run path's window, which ends with RD3, would leave S1 open. There each clamp closes
+* from the chain and lets go as RS or RSB turns, which starts the next pulse four stages
+* later. The clamp path takes about 280 ps, so S1 starts from DB and closes about 40 ps
+* after hold B's switch has opened; S2, after a falling release that no hold samples,
+* starts from DA. Above code 21 at tt DB still stands high from the last rising edge
+* when RS rises. Both windows rest high outside the search, where DB and DAF are low.
+xdaf DA CMPEB DAF VDD VSS timing_nor2 lp=0.18
+* 1/1 um: each drives the 3 um window device of its clamp gate
+xsr DB RS SRB VDD VSS timing_nand2 wn=1 wp=1
+xsf DAF RSB SFB VDD VSS timing_nand2 wn=1 wp=1
+
 * CLAMP DRIVES
-* Run and wait close the clamp from the line's tap, ahead of REFD; the search closes
-* it only after the strobe. The holding clamp opens from the delayed REF that starts
-* the pulse, so it lets go as the switch starts to conduct.
-* 1.5/2 um, one stage from TAP: CB fans out to about 8 fF
-xcm TAP CMPENB DW CMPEN CB VDD VSS timing_aoi22 wn=1.5 wp=2
+* Run and wait close the clamp from the line's tap, ahead of REFD. The holding clamp
+* opens from the delayed REF that starts the pulse, so it lets go as the switch starts
+* to conduct. CB and CF are off in the search, which closes the clamps through SRB and SFB.
+* 1.5/1 um: S1 closes one stage after TAP rises
+xcm TAP CMPENB CB VDD VSS timing_nand2 wn=1.5 wp=1
+* 0.42/2 um: S2 closes one stage after TAP falls
+xcf TAP CMPEN CF VDD VSS timing_nor2 wp=2
 * 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
-xs1 RD3 CB ENIB S1ON VDD VSS timing_nor3 wp=3
-xce CB ENIB CE VDD VSS timing_nor2
+xs1 RD3 CB SRB ENIB S1ON VDD VSS timing_clamp_rise wp=3
+xce CF ENIB CE VDD VSS timing_nor2
 * 2 um PMOS in two: S2 closes about 10 ps sooner after the falling release than S1
 * after the rising one, which holds C_ER at Vdd/2 at tt; a weaker drive lifts C_ER
-xs2 RD4 CE S2ON VDD VSS timing_nor2 wp=2
+xs2 RD4 CE SFB S2ON VDD VSS timing_clamp_fall wp=2
 
 * CALIBRATION CLOCK
 * The enable is latched while R is low, so CKCAL never carries a short pulse; it stops
@@ -241,10 +254,13 @@ cwrd4 RD4 VSS 2f
 cweni ENI VSS 5f
 cwenib ENIB VSS 3f
 cwcb CB VSS 2f
+cwcf CF VSS 1f
+cwsrb SRB VSS 1f
+cwsfb SFB VSS 1f
+cwdaf DAF VSS 1f
 cwda DA VSS 1f
 cwdb DB VSS 1f
 cwds DS VSS 1f
-cwdw DW VSS 1f
 cws3ond S3OND VSS 1f
 cwrune RUNE VSS 2f
 cwcmpe CMPE VSS 3f
