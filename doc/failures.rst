@@ -579,3 +579,189 @@ the static EN on the VDD side the node no longer rises, and the worst device at 
 the gate cascode xmc at 2.05 V [H_h_tt]. Two cascodes of w/3.5 in series took xmc off
 the list (2.039 V, now on the S1ON NOR3), but the extra junctions on G lowered the boost
 (junction 0.343 V) and the energy rose from 1.286 to 1.360 [v_a]. Taken back.
+
+In the entries below every figure is from the schematic, code 8 unless named. Energy
+figures come from ``signoff sim signoff/sadrim.toml energy`` and edge figures from the
+handset bench, run folders under /tmp/s3e in brackets. Gate times, leads and inner nodes
+come from a development copy of the handset bench that includes the circuit files and
+also writes G, T, B, P, X, HOLD, the clamp gates and the timing nodes (folders a*, b*,
+c*, p*, f*); its clock figures differ from ``signoff sim`` by up to 10 ps at ss_hot, so
+every row figure below is from ``signoff sim`` unless the folder is one of those. Gate
+time is S3ON at half supply to G - OUT = 1.3 V; the lead is S1's gate below 1.2 V or
+S2's gate above 0.6 V to the release.
+
+Gate rise held back by ONB, X and the plate chain
+--------------------------------------------------
+
+At tt the gate passed G - OUT = 1.3 V 203 ps after S3ON on a rising edge and 315 ps
+on a falling one (297 and 440 ps at ss_hot) [p0_tt, p0_ss]. The 1 um ONB inverter took
+45 ps, the w/10 X pull-up about 100 ps, the 1.5 um HOLD NAND about 60 ps, and the w/3.5
+lift PMOS about 110 ps to take the plate to OUT on a falling edge.
+
+- xon1n 3 um, xxp w/5, xh1 and xh2 3 um, xtp w/2: 177 and 254 ps at tt, 255 and 360 ps
+  at ss_hot; HOLD rose later at release and the falling release came 79 ps after the
+  current zero [a1_tt, a1_ss].
+- Also xon1p 3 um, xh3 4 um and the boot capacitor at 13x: 176 and 241 ps, 255 and
+  331 ps; the cascode xmc reached 2.12 V [a2_tt, a2_ss].
+- Also xmp2 w/2 and xbd w/4: 138 and 212 ps, 192 and 293 ps [a3_tt, a3_ss]. With the
+  later changes below the switch line rose to 0.315 against 0.28 and the total from
+  1.291 to 1.304 at tt, the top-up falling only from 0.574 to 0.507 [c1_e_tt].
+
+G lags T by about 0.4 V through xmp2 during the share and the lift, and with a 10x
+boot capacitor the share leaves G - OUT only 1.43 to 1.55 V, so 1.3 V comes at the end
+of the settling. Taken back: none reaches 50 ps, and the sizes cost more than they save
+while the clamp lead stays as it is.
+
+Clamp lead of 100 to 120 ps still too short
+-------------------------------------------
+
+- Two minimum inverters between TAP and the clamp selector moved the clamp about 75 ps
+  later: leads 132 and 137 ps at tt, but rise 261 ps, fall 287 ps, top 0.955 [b1_tt_c8].
+- With the plate follower's gate on X (next entry): leads 123 and 137 ps, rise 245 ps,
+  fall 295 ps, 1.247 C_L Vdd^2 on the handset copy [b2_tt_c8]; at code 9, 16 slicer
+  errors [b2_tt_c9].
+- Also the CE NOR at 1/2 um (S2 about 20 ps earlier) and xtp w/1.5: leads 118 and
+  147 ps, rise 252 ps, fall 290 ps at tt; rise 253 ps, fall 301 ps at ss_hot code 5
+  [b3_tt_c8, b3_ss_c5].
+
+The resonance still reaches only about 0.5 Vdd when a 120 ps lead closes the clamp, so
+S1 and S2 carry the rest of the edge, and the falling gate, over 210 ps late, leaves the
+fall the slower edge. Taken back; the leads stay at 196 and 219 ps at tt.
+
+Plate follower fed from OUT at release
+--------------------------------------
+
+The follower xtb had its gate on the boosted G, so when xbd pulled the plate down at a
+rising release, xtb stayed on with about 1.5 V of drive and drew current from OUT into
+xbd while OUT was still rising. With its gate on X it lets go as X falls, and the
+falling plate no longer loads OUT; G also loses xtb's gate. Energy 1.291 to 1.273 at tt
+and 1.403 to 1.385 at ss_hot, top-up 0.574 to 0.559 and 0.710 to 0.694; handset tt
+rise 188 ps, fall 207 ps, 0 slicer errors [d1_e_tt, d1_e_ss, d1_h_tt]. Kept.
+
+Faster ONB alone did not pay
+----------------------------
+
+To keep the boot charge from running to ground through xmc and xxn while P falls, xon1n
+went to 3 um alone. The top-up fell by 0.011 at tt and 0.004 at ss_hot, but the switch
+and the S3ON driver took 0.012 more: total 1.2738 against 1.2733 at tt and 1.3929
+against 1.3845 at ss_hot [l1_e_tt, l1_e_ss]. Taken back.
+
+Boot capacitor at 13x with the follower on X
+--------------------------------------------
+
+At 13x the share leaves more of the boost at the current zero. With xtb's gate on X the
+plate falls sooner at a rising release, and the cascode xmc, which reached 2.12 V at 13x
+before, now sees at most 1.95 V at tt and 1.98 V at ff_hot (2.06 V at 10x before the
+follower change) [f_tt, f_ff, p0_tt]; the worst device at tt is the S1ON NOR3 at
+2.039 V. Energy 1.2733 to 1.2636 at tt and 1.3845 to 1.3760 at ss_hot; junction bias
+0.315 to 0.264 V, so that row is met at tt; rise 185 ps, fall 211 ps, top
+0.976, bottom 0.015, releases +2.8 and +19.0 ps, 0 slicer errors [l3_e_tt, l3_e_ss,
+l3_h_tt, l3_h_ss]. At ss_hot with code 5, where both releases fall within 18 ps of the
+zero, the edge rows are now met (top 0.953, bottom 0.047, rise 206 ps, fall 207 ps,
+against 0.9485, 0.0502, 219 and 213 ps before) and the energy is 1.445 against 1.475
+[final_h_ss5, final_e_ss5, base_h_ss5, base_e_ss5]. Kept. Gate times 186 and 313 ps at
+tt, 265 and 430 ps at ss_hot [f_tt, f_ss].
+
+Two-step charging of the large gates through CER was not tried.
+
+Clamp pre-drivers slowed by the drawn wiring
+--------------------------------------------
+
+The first clamp layout that passed DRC and LVS (every gate and stage net in the two
+channels, OUT and the supplies on straps) gave rise 264 ps, fall 289 ps, top 0.960 Vdd,
+bottom 0.033 Vdd and LX 0.45 V beyond the rails on the handset bench at tt, code 8,
+against 188 ps, 208 ps, 0.973, 0.016 and 0.09 V on the schematic. S1 closed 80 ps
+late (S1ON to G1 in 284 ps against 217 ps) and S2 opened 115 ps late. The extraction
+put 2.1 fF on S1ON and 2.6 fF on S2ON, which had no estimate, and 4.9, 6.4 and 6.2 fF
+on A1, A2 and B1 against 1, 2 and 1 fF: every stage net went down to the low channel
+and up over the row to the high channel, which stands above the 5 um units, so each
+short device had a riser of 4 to 5 um. The weak nodes count most: on the schematic,
+with the extracted figures as lumped capacitors on every pre-driver node, the edges
+were 242 and 249 ps, and 203 and 214 ps with S1ON, S2ON, A1 and B1 kept at their
+estimates. OUT at the drawn junctions (nine and two separate units) with 32 fF of
+wiring moved them only to 192 and 211 ps.
+
+Partly fixed: the inputs and the first stages join their gates on metal3 bars just
+above the short devices (`lay::bars`), and A1 and B1 take the tracks next to the row.
+S1ON is now 1.4 fF, S2ON 1.5, A1 4.0 and B1 4.7, and the edges are 250 and 260 ps,
+top 0.963, bottom 0.025, LX 0.33 V. About 2 fF of A1 is in the generated devices
+themselves (gate heads, drain stripes beside the source, the crossings of the guard
+rings), so the layout cannot take these nodes down to the estimates. What is left
+needs the schematic: a stronger first stage, a faster S1ON and S2ON drive in the
+timing block, or a longer clamp lead.
+
+Failures met while drawing the S3 switch. Wiring figures are the per-net sums of
+``signoff extract signoff/sadrim_s3_switch.toml s3_switch``; bench figures are from
+``signoff sim signoff/sadrim.toml handset --corner tt`` (code 8) on the extracted switch
+unless named otherwise, with the run folder in brackets. The schematic reference is
+the same bench on the schematic with its wire estimates: rise 188 ps, fall 208 ps,
+energy 1.29 C_L Vdd^2, G - OUT 1.433 V at the rising edge's current peak of 4.61 mA
+[h_schem].
+
+Sizes divided as integers
+-------------------------
+
+- Cause: the switch width is the Tcl integer 24, so ``$w / 5`` and ``$w / 7`` gave 4 and
+  3 um: LVS reported xmc at 4 um against 4.8, and xxn, xbd and xtb at 3 um against
+  3.4286, and xxp at 2 um against 2.4.
+- Fix: the divisors are written as reals (``$w / 5.0``).
+
+Switch in slot channels
+-----------------------
+
+- Cause: the first layout routed like the comparator. Every net took whole slots along
+  the row, the tracks above the row cleared the tallest device (xtp, 6.86 um), so each
+  gate drop of the 3 um main units ran about 4 um, and X ran from the cascode beside
+  the main switch to the far end of the row. Extracted wiring: G 23.0, T 46.2, B 39.6,
+  P 15.3, X 22.5 fF against estimates of 6, 7.2, 12, 2 and 3 fF. Handset [h1]:
+  release_rise +41.6 ps (limit 24.5), energy 1.79, C_ER error 5.8 %, G - min(OUT, LX)
+  at the rising edge's current peak 1.25 V with 3.31 mA; energy bench [e1]: switch 0.400,
+  top-up 0.878, total 1.79 C_L Vdd^2.
+- Fix: packed channels (each track settles as close to the row as its own length allows,
+  over the tallest device under it alone), links where the two channels' spans overlap,
+  the capacitor just below the tracks over it, and the G-gated plate devices next to the
+  main switch: G 17.4, T 41.0, B 41.0, P 13.2, X 12.0 fF; handset [h]: release_rise
+  +9.2 ps, energy 1.64.
+
+Capacitor against the supply track
+----------------------------------
+
+- Cause: with packed channels the capacitor first sat 1.0 um below the VSS track:
+  KLayout capm.2b_a (1.2 um from the bottom plate to metal3) and Magic capm.11 (1.34 um
+  from the MIM to unrelated metal3).
+- Fix: 1.5 um.
+
+Clearance around G
+------------------
+
+- Tried: 0.8 um of extra clearance between G's tracks and their neighbours. G went from
+  17.41 to 17.35 fF; 8.7 fF of G's wiring is to the substrate, not to other tracks.
+  Withdrawn.
+
+Other placements
+----------------
+
+- Tried, before the channels followed the device tops: xmnp and xtb ahead of the T
+  devices, with the share PMOS first and the refill PMOS beside the cascode: G 22.5 against
+  21.8 fF, B 41.5 against 36.2 fF.
+- Tried: four other orders of the hold and gate-drive devices after the cascode. Each
+  gave more on X, ONB, P, B or HOLD (X 12.0 to 14.7, ONB 7.5 to 13.9, P 13.8 to 15.9,
+  B 43.5 to 45.5 fF) and none less on X or ONB.
+- Tried: the refill PMOS in four units of 2.4 um, to lower the track over the main gates:
+  G 17.9, T 44.0 fF.
+- All withdrawn.
+
+What the drawn wiring costs
+---------------------------
+
+- We removed one net's extracted wiring at a time in a copy of the handset deck (layout
+  before the last reorder, G 18.6 fF, [dbg_x2]: rising-edge G - OUT at the current peak
+  1.316 V, 3.91 mA). Without G's wiring: 1.433 V and 4.27 mA. Without X and ONB: X rose
+  40 ps earlier, 1.369 V, 4.36 mA. Without P: 1.350 V, 4.08 mA. Without B: 1.328 V,
+  3.98 mA. G's wiring costs the boost; X and ONB, through a later start, the current.
+- Of G's 17.4 fF, 10.1 fF is routing and 7.3 fF lies inside the generated cells (0.3 fF
+  per main unit, 1.4 fF in the cascode, 1.0 fF in each share PMOS). T carries the well
+  of its three PMOS, 60 um2 of nwell at 0.12 fF/um2, about 7 fF to the substrate that the
+  schematic does not model.
+- Still open: on the energy bench at tt the switch takes 0.355 against 0.254 and the top-up
+  0.789 against 0.574, 1.63 against 1.29 C_L Vdd^2 in all ([e] against [e_schem]).
