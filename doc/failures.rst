@@ -765,3 +765,34 @@ What the drawn wiring costs
   schematic does not model.
 - Still open: on the energy bench at tt the switch takes 0.355 against 0.254 and the top-up
   0.789 against 0.574, 1.63 against 1.29 C_L Vdd^2 in all ([e] against [e_schem]).
+
+Search decisions stuck at one value
+-----------------------------------
+
+Every figure here is from the search bench at tt (``signoff sim signoff/sadrim.toml
+search --corner tt --at code=N``), with the schematic S3 switch and clamps and the
+drawn comparator; run folders under /tmp/lead in brackets.
+
+- Cause, first: the hold chain had been matched to a slower switch. Hold A's pin came
+  128 ps after the release at code 16 and hold B's 216 ps after it, so both samples saw
+  OUT after the release and B - A was -7.8 mV at code 16 and -0.4 mV at code 0: DEC 0
+  at every code [s0, s16]. Second, the search closed S1 from DW, the REFD chain's last
+  tap, gated by the REF window of the run path; at code 16 REFD rises about 880 ps after
+  REF, so DW of the previous edge still stood high when RD3 fell, and S1 closed for
+  300 ps before S3 on every rising edge while no clamp closed after the release.
+- Tries: six, four, two and then two more stages taken out of the chain (ten to none),
+  with the clamp windows taken in turn from DW, DB, DS and DA and ended by S3B, RD4 and
+  RS. With the windows ended by S3B the clamps overlapped the next pulse by up to
+  150 ps; from DW and DS they closed too late to restore the rail before it, and
+  OUT's swing collapsed to 0.72 to 0.81 V [p12, r20, g12].
+- Fix, in part: the chain now runs REFD, NAND, three inverters to DA, two to DB and two to
+  DS; hold A's pin comes about 130 ps before the release and hold B's about 35 ps before
+  it (the comparator's switches open about 75 ps after their pins). In the search S1
+  closes from DB and S2 from DA, each through a window of its own that lets go as RS or
+  RSB turns, four stages ahead of the next pulse. S1 then holds OUT at the rail for
+  about 300 ps at code 12 [t12].
+- Still open: B - A is +107 to +430 mV at every code from 8 to 24, so DEC is 1
+  everywhere [s12, t12]. The free resonance peaks at only 1.1 to 1.2 V at tt, and each
+  single-PMOS hold stops conducting while OUT is under about 0.8 V; A then starts each
+  rising edge from the last cycle's level and trails OUT by about 250 mV when its
+  switch opens, while B has 100 ps more to catch up.
