@@ -35,11 +35,13 @@ xp2 M1 B M2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xp3 M2 C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends timing_nor3
 
-* Y = not(E or ((A or B) and S)): NOR3 of A, B and E while S is high; S low forces Y high
+* Y = not(E or ((A or B) and S)): NOR3 of A, B and E while S is high; S low forces Y high.
+* B sits next to Y: with A there, the node between the two stood 0.25 V above VDD each
+* time B rose while A was off.
 .subckt timing_clamp_rise A B S E Y VDD VSS wn=0.42 wp=3
 xpe M1 E VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb M2 B M1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpa Y A M2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa M2 A M1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B M2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xps Y S M1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xne Y E VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xna Y A M3 VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
@@ -120,8 +122,9 @@ xenq EN REFD CLR ENQ VDD VSS timing_dffr
 xeno ENQ EN ENIB VDD VSS timing_nor2
 xeni ENIB ENI VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 xrst ENIB RSTN VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
-* line bias stays until REFD has fallen
-xend ENI REFD ENDB VDD VSS timing_nor2
+* line bias stays until REFD has fallen; the static ENI on the VDD side, so the node
+* between the two PMOS does not float above VDD with REFD
+xend REFD ENI ENDB VDD VSS timing_nor2
 xendl ENDB ENDL VDD VSS timing_inv wn=0.42 wp=0.84 lp=0.18
 
 * REF INPUT GATE

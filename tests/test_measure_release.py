@@ -91,3 +91,16 @@ def test_garbled_wave_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "measure_release.py"), "--wave", str(path),
                              "--vdd", "1.8", "--start", str(START), "--stop", str(STOP)], capture_output=True, text=True)
     assert result.returncode != 0 and not result.stdout
+
+
+def test_dip_while_the_gate_rises_is_no_release(tmp_path):
+    wave = bench([0.0])
+    # LX rings the drive 40 ps under the threshold 60 ps after each close
+    for edge in range(14):
+        start = edge * 1e-9 + 200e-12
+        dip = (wave["time"] >= start + 60e-12) & (wave["time"] < start + 100e-12)
+        wave["s3g"][dip] = wave["out"][dip] + 0.2
+    plain = run(tmp_path, bench([0.0]))
+    figures = run(tmp_path, wave)
+    assert figures["release_rise_ps"] == pytest.approx(plain["release_rise_ps"], abs=1)
+    assert figures["release_fall_ps"] == pytest.approx(plain["release_fall_ps"], abs=1)

@@ -9,6 +9,9 @@ from measure_clock import MeasureError, Window, print_figures, read_wave, requir
 
 # gate drive of the main NMOS over the lower of its channel ends at which it counts as open
 GATE_OFF = 0.45
+# a dip of the drive under GATE_OFF counts as a release only if the switch then stays open
+# this long: LX ringing from the last release can pull the drive under it while the gate rises
+MIN_OPEN = 100e-12
 # a zero crossing of the inductor current this long before a release belongs to its own half-cycle
 ZERO_SEARCH = 150e-12
 # the slope of a current still flowing at the release is taken over this span before it
@@ -22,7 +25,11 @@ def note(text):
 def releases(time, drive):
     index = np.nonzero((drive[:-1] >= GATE_OFF) & (drive[1:] < GATE_OFF))[0]
     step = drive[index + 1] - drive[index]
-    return time[index] + (GATE_OFF - drive[index]) / step * (time[index + 1] - time[index])
+    instants = time[index] + (GATE_OFF - drive[index]) / step * (time[index + 1] - time[index])
+    closes = time[1:][(drive[:-1] < GATE_OFF) & (drive[1:] >= GATE_OFF)]
+    following = np.searchsorted(closes, instants)
+    reopen = np.append(closes, np.inf)[following]
+    return instants[reopen - instants >= MIN_OPEN]
 
 
 # Positive: the release came after the current zero (late); negative: before it (early).
