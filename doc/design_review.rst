@@ -102,8 +102,8 @@ list (``signoff/pending``).
      - serious
      - Extract the drawn blocks in the build phase and use them in the whole-driver
        benches.
-     - the comparator is drawn and its extraction runs in every whole-driver bench;
-       the S3 switch and the clamps are open
+     - the S3 switch, the clamps and the comparator are drawn, and their extraction
+       runs in every whole-driver bench
    * - R2.3
      - CKCAL keeps the logic clocked in run mode, about 0.1 C_L Vdd^2 that no row
        counts.
