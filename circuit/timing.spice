@@ -212,31 +212,39 @@ xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 
 * SEARCH CLAMP WINDOWS
 * In the search the rising edge's release, holds and strobe come after REF has fallen, so
-* the run path's window, which ends with RD3, would leave S1 open. There each clamp closes
-* from the chain and lets go as RS or RSB turns, which starts the next pulse four stages
-* later. The clamp path takes about 280 ps, so S1 starts from DB and closes about 40 ps
-* after hold B's switch has opened; S2, after a falling release that no hold samples,
-* starts from DA. Above code 21 at tt DB still stands high from the last rising edge
-* when RS rises. Both windows rest high outside the search, where DB and DAF are low.
+* the run path's window, which ends with RD3, would leave S1 open. There each clamp is held
+* closed by a latch of its own, set by a pulse at an edge of the hold chain and reset as
+* RD2 or RD1 turns, about 570 ps before the next pulse conducts. Only an edge may set it:
+* at the upper codes DB still stands high from the last rising edge when REF next rises.
+* The clamp path takes about 280 ps, so S1 starts from DB's rise and closes after hold B's
+* switch has opened; S2, after a falling release that no hold samples, starts from DA's
+* fall. Outside the search DA, DB and DS rest low, so the set pulses rest high and each
+* latch is held reset.
+xq9 DS Q9 VDD VSS timing_inv
 xdaf DA CMPEB DAF VDD VSS timing_nor2 lp=0.18
-* 1/1 um: each drives the 3 um window device of its clamp gate
-xsr DB RS SRB VDD VSS timing_nand2 wn=1 wp=1
-xsf DAF RSB SFB VDD VSS timing_nand2 wn=1 wp=1
+* 1/1 um: set pulses of three stages
+xsr DB Q9 SRB VDD VSS timing_nand2 wn=1 wp=1
+xsf DAF DS SFB VDD VSS timing_nand2 wn=1 wp=1
+* minimum NANDs, so RD1 and RD2 take 0.84 um more
+xw1 SRB W1B W1 VDD VSS timing_nand2
+xw1b W1 RD2 W1B VDD VSS timing_nand2 wp=1
+xw2 SFB W2B W2 VDD VSS timing_nand2
+xw2b W2 RD1 W2B VDD VSS timing_nand2 wp=1
 
 * CLAMP DRIVES
 * Run and wait close the clamp from the line's tap, ahead of REFD. The holding clamp
 * opens from the delayed REF that starts the pulse, so it lets go as the switch starts
-* to conduct. CB and CF are off in the search, which closes the clamps through SRB and SFB.
+* to conduct. CB and CF are off in the search, which closes the clamps through W1B and W2B.
 * 1.5/1 um: S1 closes one stage after TAP rises
 xcm TAP CMPENB CB VDD VSS timing_nand2 wn=1.5 wp=1
 * 0.42/2 um: S2 closes one stage after TAP falls
 xcf TAP CMPEN CF VDD VSS timing_nor2 wp=2
 * 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
-xs1 RD3 CB SRB ENIB S1ON VDD VSS timing_clamp_rise wp=3
+xs1 RD3 CB W1B ENIB S1ON VDD VSS timing_clamp_rise wp=3
 xce CF ENIB CE VDD VSS timing_nor2
 * 2 um PMOS in two: S2 closes about 10 ps sooner after the falling release than S1
 * after the rising one, which holds C_ER at Vdd/2 at tt; a weaker drive lifts C_ER
-xs2 RD4 CE SFB S2ON VDD VSS timing_clamp_fall wp=2
+xs2 RD4 CE W2B S2ON VDD VSS timing_clamp_fall wp=2
 
 * CALIBRATION CLOCK
 * The enable is latched while R is low, so CKCAL never carries a short pulse; it stops
@@ -260,6 +268,10 @@ cwcb CB VSS 2f
 cwcf CF VSS 1f
 cwsrb SRB VSS 1f
 cwsfb SFB VSS 1f
+cww1 W1 VSS 1f
+cww1b W1B VSS 1f
+cww2 W2 VSS 1f
+cww2b W2B VSS 1f
 cwdaf DAF VSS 1f
 cwda DA VSS 1f
 cwdb DB VSS 1f
