@@ -791,8 +791,16 @@ drawn comparator; run folders under /tmp/lead in brackets.
   closes from DB and S2 from DA, each through a window of its own that lets go as RS or
   RSB turns, four stages ahead of the next pulse. S1 then holds OUT at the rail for
   about 300 ps at code 12 [t12].
-- Still open: B - A is +107 to +430 mV at every code from 8 to 24, so DEC is 1
-  everywhere [s12, t12]. The free resonance peaks at only 1.1 to 1.2 V at tt, and each
+- The window ended by RS still closed S1 at the start of a rising edge in the clock
+  bench at code 16: DB stood high from the last rising edge when RS rose, so S1 lifted
+  OUT before S3 closed and S2 never closed, and OUT swung 0.60 to 1.75 V [c1, cd]. Each
+  clamp is now held by a latch of its own, set by a three-stage pulse at DB's rise (S1)
+  or DA's fall (S2) and reset as RD2 or RD1 turns.
+- With that, DEC is 0 at code 8, 1 at code 12 and 0 at codes 16 and 20 (B - A -8.0,
+  +17.6, -6.8 and -6.8 mV) [u8, u12, u16, u20]. Before the latches, B - A was +107 to
+  +430 mV at every code from 8 to 24, so DEC was 1 everywhere [s12, t12]. The free resonance peaks at only 1.1 to 1.2 V at tt, and each
   single-PMOS hold stops conducting while OUT is under about 0.8 V; A then starts each
   rising edge from the last cycle's level and trails OUT by about 250 mV when its
-  switch opens, while B has 100 ps more to catch up.
+  switch opens, while B has 100 ps more to catch up. At the low codes A is taken while
+  OUT is still under 0.8 V, so it keeps a stale higher level and DEC falls to 0 below
+  the null as well: the search is not monotonic with single-PMOS holds.
