@@ -186,17 +186,19 @@ xfwo FWI FW VDD VSS timing_inv wn=2 wp=4
 
 * SEARCH TIMING FROM REFD
 * The chain matches the path from REFD through the switch driver to the release, so
-* its taps track it over corners: A about 40 ps before the release, B after it while OUT
-* stands still, then the strobe. The switch driver takes about 370 ps from REFD to the
+* its taps track it over corners: A about 50 ps before the release, B after it while OUT
+* stands still, then the strobe. The drawn switch takes about 420 ps from REFD to the
 * release at tt. Hold A's pin comes about 100 ps before the release, since the hold
-* switch inside the comparator opens about 75 ps after its pin.
+* switch inside the comparator opens about 60 ps after its pin.
 * The holds and the strobe end with the delayed REFD, not with R: at the upper codes the
 * release comes after R has fallen, and the StrongARM needs about 300 ps to decide.
 * frozen outside the search
 * 1/2 um as the path it copies; each stage whose output rests low in power-down has a
 * 0.18 um PMOS
 xq1 REFD CMPE Q1 VDD VSS timing_nand2 wn=2 wp=2
-xq4 Q1 DA VDD VSS timing_inv lp=0.18
+xq2 Q1 Q2 VDD VSS timing_inv lp=0.18
+xq3 Q2 Q3 VDD VSS timing_inv
+xq4 Q3 DA VDD VSS timing_inv lp=0.18
 xq5 DA Q5 VDD VSS timing_inv
 xq6 Q5 DB VDD VSS timing_inv lp=0.18
 xq7 DB Q7 VDD VSS timing_inv
@@ -215,16 +217,14 @@ xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 * the run path's window, which ends with RD3, would leave S1 open. There each clamp is held
 * closed by a latch of its own, set by a pulse at an edge of the hold chain and reset as
 * RD2 or RD1 turns, about 570 ps before the next pulse conducts. Only an edge may set it:
-* at the upper codes DB still stands high from the last rising edge when REF next rises.
-* The clamp path takes about 280 ps, so S1 starts from DB's rise and closes after hold B's
-* switch has opened; S2, after a falling release that no hold samples, starts from DA's
-* fall. Outside the search DA, DB and DS rest low, so the set pulses rest high and each
+* at the upper codes DA still stands high from the last rising edge when REF next rises.
+* The clamp path takes about 280 ps, so S1 starts from DA's rise and closes after hold B's
+* switch has opened; S2, after a falling release that no hold samples, starts as Q3
+* rises. Outside the search DA and DB rest low, so the set pulses rest high and each
 * latch is held reset.
-xq9 DS Q9 VDD VSS timing_inv
-xdaf DA CMPEB DAF VDD VSS timing_nor2 lp=0.18
 * 1/1 um: set pulses of three stages
-xsr DB Q9 SRB VDD VSS timing_nand2 wn=1 wp=1
-xsf DAF DS SFB VDD VSS timing_nand2 wn=1 wp=1
+xsr DA Q7 SRB VDD VSS timing_nand2 wn=1 wp=1
+xsf Q3 DB SFB VDD VSS timing_nand2 wn=1 wp=1
 * minimum NANDs, so RD1 and RD2 take 0.84 um more
 xw1 SRB W1B W1 VDD VSS timing_nand2
 xw1b W1 RD2 W1B VDD VSS timing_nand2 wp=1
@@ -272,7 +272,6 @@ cww1 W1 VSS 1f
 cww1b W1B VSS 1f
 cww2 W2 VSS 1f
 cww2b W2B VSS 1f
-cwdaf DAF VSS 1f
 cwda DA VSS 1f
 cwdb DB VSS 1f
 cwds DS VSS 1f
