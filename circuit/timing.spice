@@ -216,7 +216,7 @@ xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 * In the search the rising edge's release, holds and strobe come after REF has fallen, so
 * the run path's window, which ends with RD3, would leave S1 open. There each clamp is held
 * closed by a latch of its own, set by a pulse at an edge of the hold chain and reset as
-* RD2 or RD1 turns, about 570 ps before the next pulse conducts. Only an edge may set it:
+* RD4 or RD3 turns, about 300 ps before the next pulse conducts. Only an edge may set it:
 * at the upper codes DA still stands high from the last rising edge when REF next rises.
 * The clamp path takes about 280 ps, so S1 starts from DA's rise and closes after hold B's
 * switch has opened; S2, after a falling release that no hold samples, starts as Q3
@@ -225,11 +225,11 @@ xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 * 1/1 um: set pulses of three stages
 xsr DA Q7 SRB VDD VSS timing_nand2 wn=1 wp=1
 xsf Q3 DB SFB VDD VSS timing_nand2 wn=1 wp=1
-* minimum NANDs, so RD1 and RD2 take 0.84 um more
+* minimum NANDs, so RD3 and RD4 take 0.84 um more
 xw1 SRB W1B W1 VDD VSS timing_nand2
-xw1b W1 RD2 W1B VDD VSS timing_nand2 wp=1
+xw1b W1 RD4 W1B VDD VSS timing_nand2 wp=1
 xw2 SFB W2B W2 VDD VSS timing_nand2
-xw2b W2 RD1 W2B VDD VSS timing_nand2 wp=1
+xw2b W2 RD3 W2B VDD VSS timing_nand2 wp=1
 
 * CLAMP DRIVES
 * Run and wait close the clamp from the line's tap, ahead of REFD. The holding clamp
