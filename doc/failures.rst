@@ -804,3 +804,24 @@ drawn comparator; run folders under /tmp/lead in brackets.
   switch opens, while B has 100 ps more to catch up. At the low codes A is taken while
   OUT is still under 0.8 V, so it keeps a stale higher level and DEC falls to 0 below
   the null as well: the search is not monotonic with single-PMOS holds.
+
+Search clamps against the pulse latency
+---------------------------------------
+
+Figures from the search bench at tt with the drawn core and the comparator's
+transmission-gate holds, schematic timing block; run folders under /tmp/lead.
+
+- Cause: the switch conducts about 700 ps after its REF edge and the search codes release
+  it 1.1 to 1.3 ns after that edge, so the rising edge's release, holds and strobe come
+  after REF has fallen, and the falling edge's switch conducts again about 1.7 ns after
+  the rising REF edge. S1 must close after hold B and open before that, through a path
+  that takes about 270 ps from S1ON to its gate on the drawn clamps. With the latches
+  reset by RD2 and RD1, S1's gate fell only to 0.32 V for 120 ps and S2 never closed at
+  code 8; OUT settled at 0.75 to 0.81 V and the resonance died [w8b].
+- Fix, in part: reset by RD4 and RD3, one and two stages later. B - A is then +128, +74
+  and +14 mV at codes 8, 12 and 16, but +22 mV at code 20, where the latch's set comes
+  after RD4 has fallen and S1 no longer closes [x8, x12, x16, x20]. The null lies near
+  code 17 at tt, where the comparator's own offset (mean 11 mV extracted) decides.
+- What is left needs a shorter path from REF to conduction: the line's fixed delay (about
+  380 ps at code 0) and the four-stage pulse start (about 270 ps) that compensates it,
+  the switch driver and the clamp pre-drivers. The search stays open (``search_timing``).
