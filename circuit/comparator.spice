@@ -1,6 +1,7 @@
 .subckt comparator OUT HOLDA HOLDB STROBE EN DEC VDDA VSS
 * Devices off in power-down take 0.2 um PMOS, whose off current at ff, 1.89 V and 85 C is 400x lower than at 0.15 um.
 * The hold switches use nf=2 with the hold on the shared drain (0.29 um strips, full perimeter per strip).
+* Each hold is a transmission gate: its NMOS takes OUT from ground to about 0.9 V, its PMOS from about 1.1 V up.
 
 * ENABLE
 * 1.26 um: 0.2 um against leakage
@@ -13,12 +14,12 @@ xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd
 xtap1 trapa HOLDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4 um: two in series
 xtap2 tra enb trapa VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4 um: drives the inverter and the dummy switch in 30 ps
-xtan1 tra HOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4 um: as above
-xtan2 tra enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 um: opens the 12 um switch in 30 ps
-xgap ga tra VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 um: opens the NMOS switch and drives the inverter and the PMOS dummy in 30 ps
+xtan1 tra HOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6 um: as above
+xtan2 tra enb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 12 um: opens the 20 um PMOS switch in 30 ps
+xgap ga tra VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 3 um: closes the switch well before the next edge
 xgan ga tra VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -27,12 +28,12 @@ xgan ga tra VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 xtbp1 trbpb HOLDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4 um: as hold A
 xtbp2 trb enb trbpb VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4 um: as hold A
-xtbn1 trb HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4 um: as hold A
-xtbn2 trb enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 um: as hold A
-xgbp gb trb VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 um: as hold A
+xtbn1 trb HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6 um: as hold A
+xtbn2 trb enb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 12 um: as hold A
+xgbp gb trb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 3 um: as hold A
 xgbn gb trb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -52,18 +53,26 @@ xckp clk stn VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.5
 xckn clk stn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * HOLD SWITCHES AND CAPACITORS
-* 12 um: 430 Ohm, tracking time constant near 15 ps
-xsa A ga OUT VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* 12 um: matches hold A
-xsb B gb OUT VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* 20 um: 450 Ohm at 1.2 V, where the NMOS is off
+xsa A ga OUT VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 20 um: matches hold A
+xsb B gb OUT VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 8 um: 150 Ohm at 0.5 V; wider only adds junction to the hold where both devices are weak
+xsna A tra OUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 8 um: matches hold A
+xsnb B trb OUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 11 fF: with the parasitics about 40 fF per hold, below 60 fF on OUT
 xca A VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * 11 fF: matches hold A
 xcb B VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-* 6 um: half the switch, takes back its channel charge
-xda A tra A VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6 um: matches hold A
-xdb B trb B VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 10 um: half the PMOS switch, takes back its channel charge
+xda A tra A VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 um: matches hold A
+xdb B trb B VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 4 um: half the NMOS switch, gated by ga
+xdna A ga A VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um: matches hold A
+xdnb B gb B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.42 um: grounds the hold in power-down, so inputs and tail stack off
 xza A enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42 um: matches hold A
