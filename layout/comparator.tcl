@@ -9,26 +9,32 @@ set box [lay::row {
     {enp pfet 1.26 0.2 {enb EN VDDA VDDA}}
     {tap1 pfet 4 0.2 {trapa HOLDA VDDA VDDA}}
     {tap2 pfet 4 0.2 {tra enb trapa VDDA}}
-    {gap pfet 8 0.15 {ga tra VDDA VDDA}}
-    {gbp pfet 8 0.15 {gb trb VDDA VDDA}}
+    {gap pfet 12 0.15 {ga tra VDDA VDDA}}
+    {gbp pfet 12 0.15 {gb trb VDDA VDDA}}
     {tbp2 pfet 4 0.2 {trb enb trbpb VDDA}}
     {tbp1 pfet 4 0.2 {trbpb HOLDB VDDA VDDA}}
     {enn nfet 0.64 0.15 {enb EN VSS VSS}}
-    {tan1 nfet 4 0.15 {tra HOLDA VSS VSS}}
-    {tan2 nfet 4 0.15 {tra enb VSS VSS}}
+    {tan1 nfet 6 0.15 {tra HOLDA VSS VSS}}
+    {tan2 nfet 6 0.15 {tra enb VSS VSS}}
     {gan nfet 3 0.15 {ga tra VSS VSS}}
     {gbn nfet 3 0.15 {gb trb VSS VSS}}
-    {tbn2 nfet 4 0.15 {trb enb VSS VSS}}
-    {tbn1 nfet 4 0.15 {trb HOLDB VSS VSS}}
+    {tbn2 nfet 6 0.15 {trb enb VSS VSS}}
+    {tbn1 nfet 6 0.15 {trb HOLDB VSS VSS}}
     {za nfet 0.42 0.15 {A enb VSS VSS}}
-    {da pfet 6 0.15 {A tra A VDDA}}
-    {sa0 pfet 6 0.15 {A ga OUT VDDA}}
-    {sb0 pfet 6 0.15 {B gb OUT VDDA}}
+    {dna nfet 4 0.15 {A ga A VSS}}
+    {da pfet 10 0.15 {A tra A VDDA}}
+    {sa0 pfet 10 0.15 {A ga OUT VDDA}}
+    {sna0 nfet 4 0.15 {A tra OUT VSS}}
+    {snb0 nfet 4 0.15 {B trb OUT VSS}}
+    {sb0 pfet 10 0.15 {B gb OUT VDDA}}
     {ca mim 2.2 2.2 {A VSS}}
     {cb mim 2.2 2.2 {B VSS}}
-    {sb1 pfet 6 0.15 {B gb OUT VDDA}}
-    {sa1 pfet 6 0.15 {A ga OUT VDDA}}
-    {db pfet 6 0.15 {B trb B VDDA}}
+    {sb1 pfet 10 0.15 {B gb OUT VDDA}}
+    {snb1 nfet 4 0.15 {B trb OUT VSS}}
+    {sna1 nfet 4 0.15 {A tra OUT VSS}}
+    {sa1 pfet 10 0.15 {A ga OUT VDDA}}
+    {db pfet 10 0.15 {B trb B VDDA}}
+    {dnb nfet 4 0.15 {B gb B VSS}}
     {zb nfet 0.42 0.15 {B enb VSS VSS}}
     {dummy0 nfet 8 0.25 {VSS VSS VSS VSS}}
     {ina0 nfet 8 0.25 {xa A tail VSS}}
