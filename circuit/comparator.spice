@@ -18,7 +18,7 @@ xtap2 tra enb trapa VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.
 xtan1 tra HOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 6 um: as above
 xtan2 tra enb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 12 um: opens the 20 um PMOS switch in 30 ps
+* 12 um: opens the 16 um PMOS switch in 30 ps
 xgap ga tra VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 3 um: closes the switch well before the next edge
 xgan ga tra VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -53,10 +53,10 @@ xckp clk stn VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.5
 xckn clk stn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * HOLD SWITCHES AND CAPACITORS
-* 20 um: 450 Ohm at 1.2 V, where the NMOS is off
-xsa A ga OUT VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* 20 um: matches hold A
-xsb B gb OUT VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 16 um: 560 Ohm at 1.2 V, where the NMOS is off; wider puts OUT above 60 fF in run mode
+xsa A ga OUT VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 16 um: matches hold A
+xsb B gb OUT VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * 8 um: 150 Ohm at 0.5 V; wider only adds junction to the hold where both devices are weak
 xsna A tra OUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 8 um: matches hold A
@@ -65,10 +65,10 @@ xsnb B trb OUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.
 xca A VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * 11 fF: matches hold A
 xcb B VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-* 10 um: half the PMOS switch, takes back its channel charge
-xda A tra A VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 10 um: matches hold A
-xdb B trb B VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 8 um: half the PMOS switch, takes back its channel charge
+xda A tra A VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um: matches hold A
+xdb B trb B VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 4 um: half the NMOS switch, gated by ga
 xdna A ga A VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4 um: matches hold A

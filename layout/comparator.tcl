@@ -22,18 +22,18 @@ set box [lay::row {
     {tbn1 nfet 6 0.15 {trb HOLDB VSS VSS}}
     {za nfet 0.42 0.15 {A enb VSS VSS}}
     {dna nfet 4 0.15 {A ga A VSS}}
-    {da pfet 10 0.15 {A tra A VDDA}}
-    {sa0 pfet 10 0.15 {A ga OUT VDDA}}
+    {da pfet 8 0.15 {A tra A VDDA}}
+    {sa0 pfet 8 0.15 {A ga OUT VDDA}}
     {sna0 nfet 4 0.15 {A tra OUT VSS}}
     {snb0 nfet 4 0.15 {B trb OUT VSS}}
-    {sb0 pfet 10 0.15 {B gb OUT VDDA}}
+    {sb0 pfet 8 0.15 {B gb OUT VDDA}}
     {ca mim 2.2 2.2 {A VSS}}
     {cb mim 2.2 2.2 {B VSS}}
-    {sb1 pfet 10 0.15 {B gb OUT VDDA}}
+    {sb1 pfet 8 0.15 {B gb OUT VDDA}}
     {snb1 nfet 4 0.15 {B trb OUT VSS}}
     {sna1 nfet 4 0.15 {A tra OUT VSS}}
-    {sa1 pfet 10 0.15 {A ga OUT VDDA}}
-    {db pfet 10 0.15 {B trb B VDDA}}
+    {sa1 pfet 8 0.15 {A ga OUT VDDA}}
+    {db pfet 8 0.15 {B trb B VDDA}}
     {dnb nfet 4 0.15 {B gb B VSS}}
     {zb nfet 0.42 0.15 {B enb VSS VSS}}
     {dummy0 nfet 8 0.25 {VSS VSS VSS VSS}}
