@@ -61,7 +61,7 @@ xsb B gb OUT VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16
 xsna A tra OUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 8 um: matches hold A
 xsnb B trb OUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 11 fF: with the parasitics about 40 fF per hold, below 60 fF on OUT
+* 11 fF: the switches, dummies and input gate bring each hold to about 80 fF
 xca A VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * 11 fF: matches hold A
 xcb B VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
