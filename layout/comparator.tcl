@@ -13,12 +13,12 @@ set box [lay::row {
     {gbp pfet 12 0.15 {gb trb VDDA VDDA}}
     {tbp2 pfet 4 0.2 {trb enb trbpb VDDA}}
     {tbp1 pfet 4 0.2 {trbpb HOLDB VDDA VDDA}}
-    {enn nfet 0.64 0.15 {enb EN VSS VSS}}
+    {enn nfet 2 0.15 {enb EN VSS VSS}}
     {tan1 nfet 6 0.15 {tra HOLDA VSS VSS}}
-    {tan2 nfet 6 0.15 {tra enb VSS VSS}}
+    {tan2 nfet 1 0.15 {tra enb VSS VSS}}
     {gan nfet 3 0.15 {ga tra VSS VSS}}
     {gbn nfet 3 0.15 {gb trb VSS VSS}}
-    {tbn2 nfet 6 0.15 {trb enb VSS VSS}}
+    {tbn2 nfet 1 0.15 {trb enb VSS VSS}}
     {tbn1 nfet 6 0.15 {trb HOLDB VSS VSS}}
     {za nfet 0.42 0.15 {A enb VSS VSS}}
     {dna nfet 4 0.15 {A ga A VSS}}
