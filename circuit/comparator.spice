@@ -6,7 +6,7 @@
 * ENABLE
 * 1.26 um: 0.2 um against leakage
 xenp enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* 2 um: holds enb at ground against the hold edges that couple in through xtap2 and xtbp2
+* 2 um: holds enb near ground as the hold edges couple onto it
 xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HOLD A DRIVE
@@ -16,7 +16,7 @@ xtap1 trapa HOLDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd
 xtap2 tra enb trapa VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 6 um: opens the NMOS switch and drives the inverter and the PMOS dummy in 30 ps
 xtan1 tra HOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 1 um: holds tra low in power-down; at 6 um the hold edges pulled enb 0.12 V below ground
+* 1 um: only holds tra low in power-down
 xtan2 tra enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 12 um: opens the 16 um PMOS switch in 30 ps
 xgap ga tra VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
