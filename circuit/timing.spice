@@ -226,14 +226,16 @@ xsf DAF RSB SFB VDD VSS timing_nand2 wn=1 wp=1
 * to conduct. CB and CF are off in the search, which closes the clamps through SRB and SFB.
 * 1.5/1 um: S1 closes one stage after TAP rises
 xcm TAP CMPENB CB VDD VSS timing_nand2 wn=1.5 wp=1
-* 0.42/2 um: S2 closes one stage after TAP falls
-xcf TAP CMPEN CF VDD VSS timing_nor2 wp=2
-* 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire
-xs1 RD3 CB SRB ENIB S1ON VDD VSS timing_clamp_rise wp=3
+* 0.42/0.7 um: the weak PMOS pair holds S2 back until its lead matches S1's, which
+* holds C_ER at Vdd/2; each 10 ps of extra S2 lead takes C_ER about 8 mV down
+xcf TAP CMPEN CF VDD VSS timing_nor2 wp=0.7
+* 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire; 0.84 um NMOS
+* pairs, so that S1 opens before S3 conducts on the falling edge
+xs1 RD3 CB SRB ENIB S1ON VDD VSS timing_clamp_rise wn=0.84 wp=3
 xce CF ENIB CE VDD VSS timing_nor2
-* 2 um PMOS in two: S2 closes about 10 ps sooner after the falling release than S1
-* after the rising one, which holds C_ER at Vdd/2 at tt; a weaker drive lifts C_ER
-xs2 RD4 CE SFB S2ON VDD VSS timing_clamp_fall wp=2
+* 2 um PMOS in two; 0.84 um NMOS pairs, so that S2 opens before S3 conducts on the rising
+* edge: at 0.42 um it held OUT for 50 ps after S3 had closed and drained C_ER
+xs2 RD4 CE SFB S2ON VDD VSS timing_clamp_fall wn=0.84 wp=2
 
 * CALIBRATION CLOCK
 * The enable is latched while R is low, so CKCAL never carries a short pulse; it stops
