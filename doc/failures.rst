@@ -825,3 +825,224 @@ transmission-gate holds, schematic timing block; run folders under /tmp/lead.
 - What is left needs a shorter path from REF to conduction: the line's fixed delay (about
   380 ps at code 0) and the four-stage pulse start (about 270 ps) that compensates it,
   the switch driver and the clamp pre-drivers. The search stays open (``search_timing``).
+
+Failures met while turning the comparator's holds into transmission gates and checking
+them in the search. Figures are from the schematic at tt unless named; run folders under
+/tmp/cmp2 in brackets. Tracking time constants come from a small-signal sweep of the
+comparator alone (OUT through 50 Ohm, both holds tracking, -3 dB of A against OUT) [dev/t_*].
+
+Tracking slow near 1 V whatever the size
+----------------------------------------
+
+- Cause: with each body on its rail, the NMOS (gate at 1.8 V) and the PMOS (gate at 0)
+  both leave strong inversion between 0.9 and 1.1 V. Single 10 um devices gave 7.5, 32.6
+  and 289 kOhm um (NMOS) and 102, 30.2 and 14.2 kOhm um (PMOS) at 0.9, 1.0 and 1.1 V
+  [dev/ron]. Every pair tried, NMOS 4 to 20 um beside PMOS 12 to 24 um, tracked with 45 to
+  80 ps somewhere between 0.9 and 1.1 V: a wider device adds about as much capacitance to
+  the hold as conductance there.
+- Kept: 8 um NMOS, 16 um PMOS, half-width dummies. 5 to 23 ps from 0.1 to 0.8 V, 48, 75,
+  50 and 33 ps at 0.9, 1.0, 1.1 and 1.2 V, 17 to 24 ps from 1.3 to 1.5 V [dev/t_fin].
+  Extracted: 10 to 25 ps up to 0.7 V, 91, 139, 86 and 55 ps at 0.9 to 1.2 V, 28 to 41 ps
+  from 1.3 to 1.5 V [dev/t_xfin]; the PMOS holds before gave 72 and 47 ps at 1.1 and
+  1.2 V extracted and did not track below 0.8 V.
+
+20 um PMOS: OUT over 60 fF in run mode
+--------------------------------------
+
+- Tried: 20 um PMOS, 10 um PMOS dummy, 8 um NMOS. Extracted, the comparator put 59.9,
+  59.5 and 65.8 fF on OUT in run mode (holds off) at OUT = 0, 0.9 and 1.8 V, against
+  22.5, 24.3 and 28.9 fF with the PMOS holds; the OUT wiring alone rose from 13.1 to
+  29.9 fF [dev/t_xoff].
+- Fix: 16 um PMOS and 8 um dummy: 54.2, 53.3 and 58.1 fF [dev/t_xoff16]. The tracking
+  time constant at 1.1 and 1.2 V rose from 45 and 29 ps to 50 and 33 ps.
+
+Search clamps open from code 8 up
+---------------------------------
+
+- Cause: in the search bench with the present timing block the release comes 1.18 to
+  1.44 ns after the rising REF edge at codes 8 to 24, after REF has fallen, so the windows
+  DB and RS (S1) and DAF and RSB (S2) leave a sliver or nothing. At code 12 S1ON rose to
+  1.44 V for about 100 ps before the release and S2ON never rose; OUT stood at 0.64 to
+  0.78 V, near CER, in every trial after the first, and so did OUT at code 20 [w12, w20,
+  PMOS holds]. With nothing to compare, the transmission gates gave B - A of -8.9, +19.4,
+  +18.2, +13.7 and +12.1 mV and DEC 0, 0, 0, 1, 1 at codes 8, 12, 16, 20 and 24
+  [h8 to h24]; the PMOS holds gave +84 mV and DEC 0 at code 12 [s12].
+- Tried, in copies of the run folder only (holds as now, earlier enable sizes): the
+  windows ended by S3B, the complement of S3ON, so that each clamp lets go as the next
+  pulse starts. OUT then swung from 0.03 to
+  1.69 V, CER settled near 0.6 V and the rising resonance peaked at 0.97 V; B - A was
+  +168.6, +82.1, +43.6 and +17.6 mV at codes 12, 20, 24 and 28, DEC 1 throughout, and at
+  code 31 no pulse came within the trial [x12 to x31]. The holds still open too early
+  for this resonance (next entry).
+- Open: the clamp windows of the timing block.
+
+Hold B opens before the release
+-------------------------------
+
+- Cause: with the pins 186 and 86 ps before the release, the switches open (ga and gb at
+  half supply) 126 to 128 ps and 24 to 28 ps before it, so B samples OUT before it stands
+  still and A about 100 ps earlier still. On an ideal free resonance (0.1 V to a 1.17 V
+  peak 432 ps after the start, OUT held after the release, the release stepped by 14.5 ps)
+  DEC switched once, between releases 137 and 151 ps after the peak, where B - A went from
+  +17.7 to -6.3 mV [dec/dec_f2]. A 50 ps before and B at the release would put the null
+  25 ps after the peak, so the search would settle about 8 LSB long. Extracted, the same
+  bench switched between 166 and 180 ps after the peak (+7.5 to -9.9 mV), but its tracking
+  window of 0.45 to 0.9 ns is too short for the hold drive (next entry), and DEC stayed 0
+  over the first eleven steps [dec/dec_fx2].
+- Tried: pins 90 ps before, 10 ps after and, for the strobe, 70 ps after the release. A
+  then opens 26 to 30 ps before and B 70 to 74 ps after the release; DEC switched between
+  64 and 79 ps after the peak, B - A +2.1 to -15.4 mV [dec/dec_fl2]. What is left is A's
+  lag through 0.9 to 1.1 V.
+- Open: hold pins about 95 ps later in the timing block.
+
+Hold drive slow to return to tracking
+-------------------------------------
+
+- Cause: tra now drives the NMOS switch, the 8 um PMOS dummy and the 12 um ga inverter,
+  about 40 fF of gates and 35 fF of wiring, through the two 4 um PMOS in series. In a copy
+  of the search run at code 12 (extracted) tra reached 1.6 V 650 ps after HOLDA fell and
+  50 ps before S3 closed for the next rising edge; with the PMOS holds it took 480 ps
+  [tr12, tr12b]. At tt the NMOS is on before the resonance starts, with no margin for the
+  slow corners.
+- Open: xtap1, xtap2, xtbp1 and xtbp2 at 8 um would halve the rise. Not drawn, since the
+  offset run of this layout had already been made twice.
+
+Enable node below ground in the search
+--------------------------------------
+
+- Cause: with the power-down pull-downs of the hold drives (xtan2, xtbn2) widened to
+  6 um with the rest of the drive, a copy of the search run at code 12 with a
+  device-voltage check on the comparator alone found 1.996 V from gate to drain on xenp:
+  CMPE overshot to 1.906 V while enb fell to -0.124 V at the first hold edges, 2.24 ns
+  into the run (1.952 V, CMPE 1.890 V and enb -0.083 V with the PMOS holds) [st_f12,
+  st_b12]. enb is held by a 0.64 um pull-down only, and the hold edges couple onto it.
+- Fix: xtan2 and xtbn2 1 um, which only hold tra and trb low in power-down, gave 1.971 V
+  with enb still at -0.121 V [st_g12]; the enb pull-down xenn at 2 um then gave 1.928 V,
+  enb -0.069 V, worst junction 0.10 V [st_h12].
+
+Offset of the drawn comparator
+------------------------------
+
+The nominal run gives 10.4 mV extracted against 1.6 mV on the schematic [offx2, offs2]
+(7.2 and 0.0 mV with the PMOS holds, in doc/failures.rst), and the 30 samples of ``signoff run
+signoff/sadrim_comparator.toml`` a mean of 11.8 mV and a sigma of 7.28 mV (schematic, the
+same seeds: mean 3.2 mV, sigma 5.59 mV [offsch2]). Hold A carries 28.2 fF of wiring
+and hold B 28.9 fF; A couples 0.57 and 0.52 fF to ga and tra, B 0.44 and 0.48 fF to gb
+and trb, and B 1.27 fF to enb against 0.26 fF on A. The mean was not traced further.
+
+In the entries below every figure is from the handset bench on the drawn core (S3 switch,
+clamps and comparator extracted, the other blocks schematic). Sweep figures come from
+``signoff sim signoff/sadrim.toml handset --corner CORNER --at code=N``, run folders under
+/tmp/runbal in brackets (``b_*`` before, ``a_*`` after). The tries come from a development
+copy of the handset bench with the same netlist and models that also writes the clamp
+gates and the timing nodes; a try that resized a clamp device scaled that device in the
+extracted netlist and kept the extracted wiring (folders ``v*``, ``k*``). The lead is S1's
+gate below 1.2 V or S2's gate above 0.6 V to the S3 release; the overlap is the holding
+clamp's gate passing the same level after S3 conducts (gate drive over the lower channel
+end above 0.45 V).
+
+C_ER low by 98 mV on the drawn clamps
+-------------------------------------
+
+At tt, code 8, S1 led its release by 203 ps and S2 by 301 ps, and each holding clamp let
+go 41 to 47 ps after S3 had closed; at ss_hot, code 6, 255 and 336 ps, overlaps 52 and
+59 ps [dev_b8, dev_bsh6]. The C_ER error was 8.9 to 13.5 % at every corner and code from
+4 to 12. The top missed 0.95 Vdd at both ss corners at every code (0.911 to 0.932), and
+the rise missed 250 ps at ss_cold up to code 11 and at ss_hot below code 7 [b_*].
+
+- The holding clamp's overlap sat inside the flat window at ss_hot: with S3 pulling
+  against S1 or S2 for 50 ps the top fell to 0.927 and the bottom rose to 0.051.
+- Fixed by 0.84 um NMOS pairs in both clamp gates (xs1, xs2): overlaps -21 and -9 ps at
+  tt, -41 and -53 ps at ss_hot [v3_tt8, v3_sh8].
+
+Holding clamps opened too early
+-------------------------------
+
+All opening stages at once (xs1 and xs2 NMOS 0.84 um, a1p 1.68, a2n 2.5, b1p 1.68, b2n
+2.5 um, a1n 0.84 um) opened the holding clamp 70 to 150 ps before S3 conducted. OUT then
+floated, the bottom at ss_hot rose to 0.089 Vdd and the top fell to 0.938; the larger
+B1 load held S2 back by 44 ps at tt and 66 ps at ss_hot [vo_tt8, vo_sh8]. Taken back to
+the timing-block NMOS alone.
+
+S2 held back by a weak PMOS pair, too much at ss_hot
+----------------------------------------------------
+
+With xcf's PMOS at 0.84 um (and the opening stages above), C_ER balanced at tt (0.19 %),
+but S2's lead fell from 336 to 202 ps at ss_hot: C_ER +21.5 mV, fall 308 ps, bottom
+0.128 Vdd [v1_tt8, v1_sh8]. The weak pair slows about 1.6 times more at ss_hot than at tt.
+
+S1 pre-driver pushed too far at ss
+----------------------------------
+
+- a1n 1.0 um, a2p 4.5 um and xs1's PMOS at 4 um: -0.4 mV at tt, but +57 mV at ss_hot,
+  where S1 closed as S3 conducted (lead 387 ps), took the edge (peak current 1.6 mA against
+  3.4 mA) and the rising release came 92 ps after the current zero; rise 282 ps
+  [v4_tt8, v4_sh8]. The 4 um PMOS also loads RD3, which starts the falling pulse.
+- Without xs1's PMOS change: -14.5 mV at tt, +40 mV at ss_hot, rise 268 ps; at ss_cold
+  +27 mV and rise 279 ps [v5_*]. The minimum first stage a1n is the slowest stage of the
+  S1 path at ss, so widening it moves S1 much more there than at tt.
+
+Top at ss bound by S1's width
+-----------------------------
+
+With the overlaps removed the top at ss_hot was still 0.921 [v3_sh8]: S1 at 45 um pulls
+OUT from half supply to 0.95 Vdd in about 2.3 time constants of 120 to 150 ps, longer
+than the 300 ps from the 50 % crossing to the flat window. S1 at 60 um (a3 at 6.7 and
+13.35 um) gave 0.976 to 0.978 at both ss corners [v7_sh8, v7_sc10]; S2 at 15 um then left
+the bottom at ss_hot at 0.046 to 0.059 once S2 closed late enough to balance C_ER
+[v9_sh8, v11_sh8, v13_sh8], and 20 um (b2 at 2.7 and 5.5 um) gave 0.016 [v17_sh8].
+
+C_ER at ff_hot follows none of the S2 knobs
+-------------------------------------------
+
+From S1 60 um, S2 15 um with the NMOS pairs (tt -81, ss_hot -71, ff_hot -93 mV at code 8,
+8, 10), each knob that held S2 back moved ff_hot about half as much as ss_hot:
+
+=================  ==========  ==========
+change             ss_hot, mV  ff_hot, mV
+=================  ==========  ==========
+xcf PMOS 0.5 um    +50         +29
+b1n 0.3 um long    +38         +20
+xs2 PMOS 1 um      +38         +18
+b2p 2.5 um         +20         +11
+xs2 NMOS 1.5 um    +77         +30
+=================  ==========  ==========
+
+[v11_*, ka_*, kb_*, kc_*, kd_*]. A faster S2 opening as well (xs2 NMOS 1.5 um, b1p 1.4 um)
+gave -42 mV at ff_hot but +39 mV at ss_hot [v19_*]; a1n at 0.7 um took ff_hot 13 mV lower
+[v23_fh10]. A lower code helps ff_hot (-44 mV at code 8 against -69 at code 10), but LX
+then leaves the rails by 0.46 V [v17_fh8, v17_fh10].
+
+Balance moves with the code
+---------------------------
+
+With the strong clamps the current zero follows the closing clamp, so both releases stay
+within a few ps of it at every code, but C_ER moves by 40 to 80 mV over the codes, in
+opposite senses at tt and ss_hot: at tt +5 mV at code 6 and -44 mV from code 12 on, at
+ss_hot -72 mV at code 4 and +1 to +11 mV from code 8 on [a_tt_*, a_ss_hot_*]. The tries
+above balanced at code 8, where LX at tt still leaves the rails by 0.66 V; at the tt codes
+that keep LX inside (12 to 14) C_ER stays 4.9 % low. Open: the balance should be set at
+each corner's working code, with a knob that tracks ff_hot.
+
+LX beyond the rails after the falling release
+---------------------------------------------
+
+With S2 at 20 um and its lead near 200 ps, the current zero of the falling edge comes
+early and the falling release stays 14 to 20 ps after it at every code and corner, with
+0.78 to 1.0 mA still flowing [a_*]. LX then rings up to 2.0 V at tt and 2.13 V at
+ss_cold (0.42 V over VDD), against 1.54 to 1.70 V before, where C_ER also sat about
+95 mV lower [a_ss_cold_12, b_ss_cold_12, b_tt_10]. At ss_cold no code from 6 to 14 keeps
+LX inside 0.3 V, and at tt only codes 12 to 14 do; the handset bench's own code 8 now
+gives 0.66 V and no measurable rising release [a_tt_8].
+
+- The tap stage's PMOS (xtapdp) at 2 um, to end the falling pulse sooner: the release
+  stayed 17 ps late, and the extra load on TAP took C_ER to -53 mV at tt, code 13, and
+  -37 mV at ss_hot, code 10 [w2_tt13, w2_sh10].
+- xcf's PMOS at 0.42 um with a1n back at 0.42 um: -39 mV at tt, code 13, but the fall
+  at ss_hot, code 10, went to 287 ps [w1_tt13, w1_sh10].
+- S2 back at 15 um: C_ER unchanged (-45 mV at tt, +12 mV at ss_hot), bottom at ss_hot
+  0.048 [e1_tt13, e1_sh10].
+
+Open: S2's drive and lead set the falling current zero, the falling release and, through
+them, LX and the code dependence of C_ER. The falling pulse end (S3 PULSE section) or a
+smaller S2 lead with a stronger falling resonance at ss_hot would be the next levers.
