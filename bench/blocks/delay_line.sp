@@ -41,7 +41,7 @@ rc3 cs3 code3 1k
 rc4 cs4 code4 1k
 
 * DEVICE UNDER TEST
-xline in inb code4 code3 code2 code1 code0 en out tap vddline 0 delay_line
+xline in inb code4 code3 code2 code1 code0 en out refdb tap vddline 0 delay_line
 
 * LOADS
 * one inverter of about 10 fF input each
@@ -49,13 +49,17 @@ xloutn outb out 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.
 xloutp outb out vaux vaux sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xltapn tapb tap 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xltapp tapb tap vaux vaux sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* REFDB: the two pass gates of the pulse selector, 0.7/1.4 um each
+xlrefdbn refdbload refdb 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlrefdbp refdbload refdb vaux vaux sky130_fd_pr__pfet_01v8 w=2.8 l=0.18 ad=0.812 as=0.812 pd=6.18 ps=6.18
 cwout out 0 1f
 cwtap tap 0 1f
+cwrefdb refdb 0 3f
 cloadout outb 0 5f
 cloadtap tapb 0 5f
 
 .control
-save in inb out tap vddline i(vline)
+save in inb out refdb tap vddline i(vline)
 setplot new
 set results = $curplot
 let rise = vector(32)
