@@ -5,7 +5,6 @@ comparator block bench
 .param vcm={0.8*vdd}
 .param d=2m
 .options num_threads=1
-.temp 27
 
 * DRIVE BUFFERS
 .subckt bench_buffer IN OUT VDD VSS
