@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
-.PHONY: build split check test signoff pending handset sweep s3_sweep layout_plots clean
+.PHONY: build split check test signoff pending handset sweep s3_sweep crossings layout_plots clean
 
 # BUILD
 CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
@@ -65,6 +65,29 @@ S3_CODE ?= 8
 s3_sweep:
 	$(PYTHON) tools/s3_sweep.py --widths $(S3_WIDTHS) --code $(S3_CODE) --out build/s3_sweep
 	$(PYTHON) tools/plot_s3_sweep.py build/s3_sweep/sweep.csv build/s3_sweep.png
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+# The block benches run on the schematic; the handset takes the drawn blocks' extraction.
+CROSSING_CORNERS ?= ss_cold_highv ff_hot_lowv ss_cold_rclow ff_cold_rchigh
+CROSSING_BLOCKS ?= delay_line precharge comparator
+CROSSING_WHOLE ?= handset
+CROSSINGS_OUT ?= build/crossings
+
+crossings: build
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BLOCKS); do \
+			mkdir -p $(CROSSINGS_OUT)/$$bench; \
+			signoff sim bench/crossings.toml $$bench --corner $$corner --schematic \
+				--out $(CROSSINGS_OUT)/$$bench/$$corner > $(CROSSINGS_OUT)/$$bench/$$corner.txt 2>&1 || status=1; \
+			tail -2 $(CROSSINGS_OUT)/$$bench/$$corner.txt; \
+		done; \
+		for bench in $(CROSSING_WHOLE); do \
+			mkdir -p $(CROSSINGS_OUT)/$$bench; \
+			signoff sim bench/crossings.toml $$bench --corner $$corner \
+				--out $(CROSSINGS_OUT)/$$bench/$$corner > $(CROSSINGS_OUT)/$$bench/$$corner.txt 2>&1 || status=1; \
+			tail -2 $(CROSSINGS_OUT)/$$bench/$$corner.txt; \
+		done; \
+	done; exit $$status
 
 # LAYOUT PLOTS (doc/, written by tools/plot_layout.py)
 layout_plots: $(DRAWN:%=build/layout/%.gds)
