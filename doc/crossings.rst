@@ -1,0 +1,443 @@
+Crossings of the ranges
+=======================
+
+CI runs four corners, each with its supply and temperature tied to its process. We ran
+each block's shortest bench once at four corners that cross those ties, outside CI,
+with ``make crossings`` (configuration ``bench/crossings.toml``, one bench at one corner
+at a time through ``signoff sim``). The block benches run on the schematic. The handset
+bench, the shortest bench of the S3 switch, the clamps and the timing block, runs on the
+extraction of the drawn blocks (S3 switch, clamps, comparator) and the schematic of the
+rest, as in ``signoff/sadrim.toml``, at its hand-set code 8.
+
+Every figure below names its run folder: ``run1`` is the first pass, ``run2`` the pass
+after the precharge change, ``base`` the block benches at tt and at the CI corners
+before that change, and ``final`` the handset at tt and at CI corners after it (all
+under ``/tmp/cross``). The delay line and the comparator were not changed, and their
+run1 and run2 figures are equal.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply, V
+     - temperature, C
+     - res and cap
+     - why
+   * - ss_cold_highv
+     - ss
+     - 1.89
+     - -20
+     - high
+     - slow and cold at the high supply
+   * - ff_hot_lowv
+     - ff
+     - 1.71
+     - 85
+     - low
+     - fast and hot at the low supply
+   * - ss_cold_rclow
+     - ss
+     - 1.71
+     - -20
+     - low
+     - slow transistors against fast passives
+   * - ff_cold_rchigh
+     - ff
+     - 1.89
+     - -20
+     - high
+     - fast transistors against slow passives
+
+The first two keep the passives of their CI corners. The passives-against-transistors
+pair is taken cold, at the supply of its process's CI corner:
+
+- At 1.71 V the ss transistors are slowest cold: ss_cold has CI's slowest edges and the
+  line's largest rise-fall difference, and a PMOS at mid-rail is 30x weaker at -20 C
+  than at 85 C.
+- At 1.89 V the gate drive stands well above threshold, so mobility rules and the ff
+  transistors are fastest cold. The tap lead, four inverter delays, is then shortest,
+  (193 to 217 ps at ff_cold_rchigh, 266 to 272 ps at tt), and the S3 gate swings
+  hardest. CI runs no fast corner cold.
+- The passives move little with temperature (res_high_po about 0.05 %/K, so 5 % from
+  -20 to 85 C) against their corner's 14 %, so the transistors choose the temperature.
+
+Delay line
+----------
+
+``bench/blocks/delay_line.sp``, schematic, run1 and run2; tt from ``try_dl_tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold_highv
+     - ff_hot_lowv
+     - ss_cold_rclow
+     - ff_cold_rchigh
+   * - delay at code 0, ps
+     - 503
+     - 547
+     - 462
+     - 663
+     - 394
+   * - delay at code 31, ps
+     - 1038
+     - 918
+     - 1150
+     - 1041
+     - 918
+   * - smallest step, ps
+     - 11.7
+     - 5.7
+     - 10.3
+     - 5.5
+     - 7.5
+   * - largest step, ps
+     - 34.5
+     - 28.5
+     - 37.0
+     - 26.1
+     - 34.5
+   * - rise against fall delay, ps
+     - 18.6
+     - 29.1
+     - 25.0
+     - 40.8
+     - 29.4
+   * - mean step, ps
+     - 17.3
+     - 12.0
+     - 22.2
+     - 12.2
+     - 16.9
+   * - tap lead over the codes, ps
+     - 266 to 272
+     - 298 to 303
+     - 235 to 249
+     - 367
+     - 193 to 217
+   * - energy at the worst code, pJ
+     - 0.299
+     - 0.323
+     - 0.291
+     - 0.262
+     - 0.335
+   * - power-down current, uA
+     - 0.0014
+     - 0.0016
+     - 0.010
+     - 0.0011
+     - 0.0014
+
+The line is monotonic over the 32 codes at every crossing. Its range holds the
+optimum: at code 8 the handset's releases lie within 15 ps of the current zero at every
+crossing (below), so the optimum sits within about one LSB of code 8, with 8 codes
+below it and 23 above. The rise-fall difference grows to 41 ps at ss_cold_rclow; the
+falling release, which carries it, is still 9 ps from its zero there.
+
+Precharge buffer
+----------------
+
+``bench/blocks/precharge.sp``, schematic. Before: run1 (crossings) and ``base`` (tt and
+CI corners); after: run2 and ``/tmp/cross/after1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold_highv
+     - ff_hot_lowv
+     - ss_cold_rclow
+     - ff_cold_rchigh
+   * - hold level against VDDA/2, before, %
+     - -0.08
+     - +3.66
+     - -6.63
+     - +3.72
+     - +1.84
+   * - hold level against VDDA/2, after, %
+     - +0.22
+     - +1.13
+     - -1.21
+     - +1.54
+     - +0.83
+   * - with 5 uA drawn or fed, before, %
+     - -0.94
+     - +4.90
+     - -7.27
+     - +5.82
+     - +2.45
+   * - with 5 uA drawn or fed, after, %
+     - +1.37
+     - +2.64
+     - -2.12
+     - +3.97
+     - +1.89
+   * - hold current, before, uA
+     - 20.9
+     - 12.0
+     - 37.0
+     - 7.7
+     - 26.3
+   * - hold current, after, uA
+     - 23.7
+     - 16.3
+     - 35.9
+     - 13.3
+     - 24.6
+   * - time constant of the hold, after, ns
+     - 15.4
+     - 24.4
+     - 10.5
+     - 28.1
+     - 16.5
+   * - CER 48 ns after EN, after, V
+     - 0.875
+     - 0.944
+     - 0.791
+     - 0.846
+     - 0.950
+   * - power-down current, after, uA
+     - 0.003
+     - 0.006
+     - 0.067
+     - 0.001
+     - 0.006
+
+The hold level missed 2 % at three crossings, as it does at ss_cold (+3.7 %), ss_hot
+(-3.9 %) and ff_hot (-6.0 %). The divider's midpoint sits at VDDA/2 plus half the
+difference of the two replica diodes' drops, and those drops do not track (the PMOS
+diode's fell 194 mV from ss_cold to ss_hot, the NMOS diode's 52 mV); no sizing of the
+diodes moved the spread (``NOTES-cross.rst``). We mended it in
+``circuit/precharge.spice``:
+
+- a servo holds MID at a resistive VDDA/2: a transconductor of 1.8 uA sets a PMOS current
+  into MID against a fixed 1.8 uA sink, which bounds its reach to about 50 mV either way;
+  its output rests at VDDA in power-down, so a wake starts with MID low, never high;
+- an 11 kOhm resistor under the PMOS followers, like the one over the NMOS followers,
+  so that CER no longer stands 22 mV under MID at ff_hot.
+
+The hold level is now within -1.2 to +1.5 % at the four crossings and at tt, ss_cold
+(+1.4 %), ss_hot (-0.9 %) and ff_hot (-0.8 %). The two changes add 2.8 uA at tt. The
+hold current stays over its 25 uA share at ff_hot_lowv (35.9 uA) and ff_hot (45.1 uA),
+where the divider current grows with the supply left over by the diodes; at tt and
+ss_hot, where the VDDA ledger is kept, it is 23.7 and 19.9 uA. After a wake CER comes
+within 0.5 % of its hold level 61 to 145 ns after EN at the eight corners, against 45 to
+104 ns before, and never stands above +1.8 % on the way (``/tmp/cross/settle``). The
+clock bench at tt (code 0 after its search, schematic with the drawn blocks extracted)
+gives the reservoir row 1.05 % after the change and 0.78 % before, energy 1.852 and
+1.849 C_L Vdd^2, power 3.001 and 2.995 mW; the edge and level rows move by less than
+0.03 ps and 0.0001 Vdd, and the device rows improve from 2.23 to 2.16 V and from 0.76
+to 0.70 V (``/tmp/cross/clock``). The energy bench at tt puts the VDDA share at 0.096
+C_L Vdd^2 after and 0.092 before, against its 0.03 budget either way, since the follower
+feeds what the resonance takes from C_ER; the total is 1.714 and 1.709
+(``/tmp/cross/energy_tt``, ``/tmp/cross/energy_tt_before``).
+
+Comparator
+----------
+
+``bench/blocks/comparator.sp``, schematic, run1 and run2; tt from ``try_cmp_tt_sch``.
+Inputs of +-1 mV alternate from cycle to cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold_highv
+     - ff_hot_lowv
+     - ss_cold_rclow
+     - ff_cold_rchigh
+   * - wrong decisions of 5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - strobe to DEC, slowest, ps
+     - 506
+     - 512
+     - 506
+     - 674
+     - 394
+   * - tracking time constant, ps
+     - 18.0
+     - 20.1
+     - 15.8
+     - 24.3
+     - 14.9
+   * - load of both holds on OUT, fF
+     - 56.7
+     - 59.0
+     - 54.6
+     - 54.7
+     - 57.5
+   * - power-down current, uA
+     - 0.067
+     - 0.061
+     - 0.079
+     - 0.063
+     - 0.050
+
+The schematic decides every cycle at every crossing. The same bench on the comparator's
+extraction (``/tmp/cross/cmp_ext``, ``/tmp/cross/try_cmp_tt``) gets all 5 wrong at tt,
+ss_cold_highv, ff_hot_lowv and ff_cold_rchigh and 2 at ss_cold_rclow; at tt it decides
+every cycle with +-5 mV and none with +-2.5 mV, in 856 to 872 ps
+(``/tmp/cross/cmp_ext_d``). Its tracking time constant is 23 to 37 ps and its hold load
+79 to 84 fF. In the extracted tt run hold B closes about 45 ps and the StrongARM clock
+about 100 ps later than in the schematic; as hold B closes the held difference reads
+8 to 12 mV towards A in both signs of the input, and 0 to 3 mV as the StrongARM clock
+rises, so DEC stays low. That is a tt result, not a
+crossing one.
+
+Handset bench
+-------------
+
+``bench/handset.sp`` at code 8, run2 (after the precharge change); tt from ``final``, the
+same tree. Drawn blocks extracted, the rest schematic. The limits are those of the
+handset's rows at tt and of the clock rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold_highv
+     - ff_hot_lowv
+     - ss_cold_rclow
+     - ff_cold_rchigh
+   * - slicer errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rise, ps
+     - 250
+     - 195
+     - 205
+     - 224
+     - **286**
+     - 153
+   * - fall, ps
+     - 250
+     - 174
+     - 189
+     - 181
+     - **254**
+     - 145
+   * - top, x Vdd
+     - 0.95 at least
+     - 0.960
+     - 0.959
+     - 0.960
+     - **0.913**
+     - 0.982
+   * - bottom, x Vdd
+     - 0.05
+     - 0.018
+     - 0.019
+     - 0.028
+     - 0.039
+     - 0.003
+   * - C_ER mean against Vdd/2, %
+     - 2
+     - **11.0**
+     - **7.8**
+     - **11.4**
+     - **13.1**
+     - **6.0**
+   * - rising release from the current zero, ps
+     - +-24.5
+     - -8.0
+     - (-13.3)
+     - -2.6
+     - 10.6
+     - (+11.6)
+   * - falling release from the current zero, ps
+     - +-24.5
+     - 11.9
+     - 9.7
+     - 15.3
+     - 9.1
+     - 14.2
+   * - LX beyond the rails, V
+     - 0.3
+     - 0.15
+     - **0.45**
+     - 0
+     - 0.18
+     - **0.56**
+   * - largest device voltage, V
+     - 1.98
+     - **2.05** (xtim.xs1.xpa, drain-source)
+     - **2.34** (xs3.xfn, gate-drain)
+     - 1.90
+     - 1.96
+     - **2.44** (xs3.xfn, gate-drain)
+   * - largest junction forward bias, V
+     - 0.3
+     - 0.25
+     - **0.45** (xs3.xfp drain)
+     - 0.23
+     - 0.26
+     - **0.56** (xs3.xfp drain)
+   * - energy, C_L Vdd^2
+     - 0.85
+     - 1.71
+     - 1.78
+     - 1.68
+     - 1.86
+     - 1.63
+
+Bold figures miss their limit; the tt device voltage and C_ER figures are open at tt
+already (device_voltage, reservoir). The bench did not print the bracketed releases,
+since it counted 18 rising releases in 9 cycles (``NOTES-cross.rst``); they are the
+first release of each cycle, from the same waves. The energy misses its limit at every
+corner, tt included, and is not a crossing finding. At ss_cold and ff_hot the same bench
+gives C_ER 12.1 and 7.4 % (``final``).
+
+What fails at the crossings, and what we would do:
+
+- **LX rings beyond the rails at 1.89 V and -20 C** (ss_cold_highv, ff_cold_rchigh).
+  After each rising release LX swings from -0.43 to 2.34 V at ss_cold_highv and from
+  -0.53 to 2.45 V at ff_cold_rchigh, against -0.30 to 2.11 V at ff_hot (``final``, 0.30 V
+  beyond the rails there), with 0.85 and 0.78 mA still in the inductor at the release.
+  The ring puts 2.34 and 2.44 V from gate to drain on the freewheel NMOS and
+  forward-biases the freewheel PMOS's drain. The freewheel devices and the release sit
+  in ``s3_switch.spice`` and ``timing.spice``. We would close the freewheel switch for a
+  short window after each run-mode release, so that the current left in the inductor
+  circulates from LX to CER instead of ringing LX, and check the switch's gate-drain
+  voltage with LX clamped; the freewheel is frozen in run mode today to save its gate
+  energy.
+- **Edges and top at ss_cold_rclow**: rise 286 ps, fall 254 ps, top 0.913 Vdd, against
+  269 ps, 226 ps and 0.921 at ss_cold on the same tree (``final``), so ss at 1.71 V and
+  -20 C misses on the handset already, and the low passives add 17 ps to the rise,
+  28 ps to the fall and take 0.008 Vdd off the top. The S3 gate stands only 1.04 V over
+  OUT at mid-swing (1.20 V at ss_cold, 1.39 V at tt), so the resonance reaches 0.58 Vdd
+  at the rising release (0.76 at tt) and S1 carries the rest of the edge. We would lift
+  the gate earlier in the pulse at the slow corners, the switch_gate_time item: the
+  pulse is about 370 ps wide there, and the gate has not passed G - OUT = 1.3 V by
+  mid-swing.
+- **C_ER mean** 6.0 to 13.1 % under Vdd/2 at the crossings. The follower now holds 1.5 %
+  or better on its own bench; the rest is the resonance taking more from C_ER on one
+  edge than it returns on the other, which the follower, at 10 to 28 ns, cannot
+  replace. Before the precharge change the follower's own +3.7 % error at the cold
+  corners hid part of it (6.5 % at ss_cold_highv and 11.8 % at ss_cold_rclow in run1,
+  7.8 and 13.1 % in run2); at ff_hot_lowv the change took it from 13.0 to 11.4 %. The
+  balance of the two edges belongs to the clamps and the timing (the reservoir item).
+
+Cost
+----
+
+Run1 took 416 s of CPU for the sixteen runs (176 s for the twelve block runs, 239 s for
+the four handset runs) and 4.0 min of wall time with two benches at once. Run2 took
+539 s of CPU and 5.5 min, beside a build of the layouts.
