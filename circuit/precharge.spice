@@ -57,14 +57,18 @@ xfastn FD GN CER VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58
 * against a fixed NMOS sink, so it can move MID by about 50 mV either way and no further.
 * CONTROL rests at VDDA in power-down, where the injection is off, so at a wake MID
 * starts low and never high.
-xrref1 VDDA VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* The divider is switched at its top and falls to ground in power-down: switched at its
+* bottom it charged to VDDA through 1 MOhm, and the powerdown bench read 0.8 uA more at
+* ff_hot 20 ns after the entry.
+xrefen REFTOP ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um: about 2 kOhm, which the lower resistor's extra 2 um balances; 0.18 um long, off
+* across the full supply in power-down
+xrref1 REFTOP VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 * 1000 um: 1 MOhm, 0.9 uA in the reference divider
-xrref2 VREF REFBOT VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-* 1000 um: equal to the upper resistor
-xrefen REFBOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: under 1 kOhm against 1 MOhm
-xbiasen BIASTOP ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: a few mV at 0.9 uA
+xrref2 VREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1002
+* 1002 um: the upper resistor and the switch
+xbiasen BIASTOP ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: a few mV at 0.9 uA; 0.18 um long, off across the full supply in power-down
 xrbias BIASTOP BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=1300
 * 1300 um: 1.3 MOhm, 0.9 uA of bias
 xbias BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,7 +112,7 @@ cw_fd FD VSS 1f
 cw_hd HD VSS 2f
 cw_ld LD VSS 2f
 cw_vref VREF VSS 1f
-cw_refbot REFBOT VSS 0.5f
+cw_reftop REFTOP VSS 0.5f
 cw_biastop BIASTOP VSS 0.5f
 cw_bias BIAS VSS 1f
 cw_tail TAIL VSS 0.5f

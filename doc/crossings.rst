@@ -9,11 +9,11 @@ bench, the shortest bench of the S3 switch, the clamps and the timing block, run
 extraction of the drawn blocks (S3 switch, clamps, comparator) and the schematic of the
 rest, as in ``signoff/sadrim.toml``, at its hand-set code 8.
 
-Every figure below names its run folder: ``run1`` is the first pass, ``run2`` the pass
+Every figure below names its run folder: ``run1`` is the first pass, ``run3`` the pass
 after the precharge change, ``base`` the block benches at tt and at the CI corners
 before that change, and ``final`` the handset at tt and at CI corners after it (all
 under ``/tmp/cross``). The delay line and the comparator were not changed, and their
-run1 and run2 figures are equal.
+run1 and run3 figures are equal.
 
 Corners
 -------
@@ -68,7 +68,7 @@ pair is taken cold, at the supply of its process's CI corner:
 Delay line
 ----------
 
-``bench/blocks/delay_line.sp``, schematic, run1 and run2; tt from ``try_dl_tt``.
+``bench/blocks/delay_line.sp``, schematic, run1 and run3; tt from ``try_dl_tt``.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ Precharge buffer
 ----------------
 
 ``bench/blocks/precharge.sp``, schematic. Before: run1 (crossings) and ``base`` (tt and
-CI corners); after: run2 and ``/tmp/cross/after1``.
+CI corners); after: run3 and ``after2`` (tt and CI corners).
 
 .. list-table::
    :header-rows: 1
@@ -162,10 +162,10 @@ CI corners); after: run2 and ``/tmp/cross/after1``.
      - +3.72
      - +1.84
    * - hold level against VDDA/2, after, %
-     - +0.22
-     - +1.13
-     - -1.21
-     - +1.54
+     - +0.19
+     - +1.11
+     - -1.25
+     - +1.48
      - +0.83
    * - with 5 uA drawn or fed, before, %
      - -0.94
@@ -174,10 +174,10 @@ CI corners); after: run2 and ``/tmp/cross/after1``.
      - +5.82
      - +2.45
    * - with 5 uA drawn or fed, after, %
-     - +1.37
-     - +2.64
-     - -2.12
-     - +3.97
+     - +1.34
+     - +2.62
+     - -2.17
+     - +3.91
      - +1.89
    * - hold current, before, uA
      - 20.9
@@ -193,22 +193,22 @@ CI corners); after: run2 and ``/tmp/cross/after1``.
      - 24.6
    * - time constant of the hold, after, ns
      - 15.4
-     - 24.4
+     - 24.5
      - 10.5
-     - 28.1
+     - 28.2
      - 16.5
    * - CER 48 ns after EN, after, V
      - 0.875
-     - 0.944
+     - 0.943
      - 0.791
      - 0.846
-     - 0.950
+     - 0.949
    * - power-down current, after, uA
-     - 0.003
-     - 0.006
-     - 0.067
-     - 0.001
-     - 0.006
+     - 0.0013
+     - 0.0010
+     - 0.041
+     - 0.0009
+     - 0.0012
 
 The hold level missed 2 % at three crossings, as it does at ss_cold (+3.7 %), ss_hot
 (-3.9 %) and ff_hot (-6.0 %). The divider's midpoint sits at VDDA/2 plus half the
@@ -219,30 +219,63 @@ diodes moved the spread (``NOTES-cross.rst``). We mended it in
 
 - a servo holds MID at a resistive VDDA/2: a transconductor of 1.8 uA sets a PMOS current
   into MID against a fixed 1.8 uA sink, which bounds its reach to about 50 mV either way;
-  its output rests at VDDA in power-down, so a wake starts with MID low, never high;
+  its output rests at VDDA in power-down, so a wake starts with MID low, never high, and
+  its reference divider is switched at the top, so that it falls to ground in
+  power-down instead of charging from VDDA;
 - an 11 kOhm resistor under the PMOS followers, like the one over the NMOS followers,
   so that CER no longer stands 22 mV under MID at ff_hot.
 
-The hold level is now within -1.2 to +1.5 % at the four crossings and at tt, ss_cold
+The hold level is now within -1.3 to +1.5 % at the four crossings and at tt, ss_cold
 (+1.4 %), ss_hot (-0.9 %) and ff_hot (-0.8 %). The two changes add 2.8 uA at tt. The
 hold current stays over its 25 uA share at ff_hot_lowv (35.9 uA) and ff_hot (45.1 uA),
 where the divider current grows with the supply left over by the diodes; at tt and
-ss_hot, where the VDDA ledger is kept, it is 23.7 and 19.9 uA. After a wake CER comes
-within 0.5 % of its hold level 61 to 145 ns after EN at the eight corners, against 45 to
-104 ns before, and never stands above +1.8 % on the way (``/tmp/cross/settle``). The
-clock bench at tt (code 0 after its search, schematic with the drawn blocks extracted)
-gives the reservoir row 1.05 % after the change and 0.78 % before, energy 1.852 and
-1.849 C_L Vdd^2, power 3.001 and 2.995 mW; the edge and level rows move by less than
-0.03 ps and 0.0001 Vdd, and the device rows improve from 2.23 to 2.16 V and from 0.76
-to 0.70 V (``/tmp/cross/clock``). The energy bench at tt puts the VDDA share at 0.096
-C_L Vdd^2 after and 0.092 before, against its 0.03 budget either way, since the follower
-feeds what the resonance takes from C_ER; the total is 1.714 and 1.709
-(``/tmp/cross/energy_tt``, ``/tmp/cross/energy_tt_before``).
+ss_hot, where the VDDA ledger is kept, it is 23.7 and 19.9 uA.
+
+The servo slows the wake. CER comes within 0.5 % of its hold level 113 to 271 ns after
+EN at the eight corners, against 45 to 104 ns before, because the 1 MOhm reference
+divider rises from ground with a time constant near 60 ns; once the fast mode ends CER
+stays between its hold level and 24 to 69 mV under it, never above
+(``/tmp/cross/settle``). Whole-driver benches at the
+final netlist (schematic, drawn blocks extracted), after against before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - after
+     - before
+   * - clock bench, reservoir row at tt, %
+     - 0.95
+     - 0.78
+   * - clock bench, reservoir row at ss_hot, %
+     - 1.20
+     - 0.64
+   * - clock bench, energy at tt and ss_hot, C_L Vdd^2
+     - 1.853, 1.834
+     - 1.849, 1.827
+   * - clock bench, power at tt, mW
+     - 3.001
+     - 2.995
+   * - clock bench, device voltage at tt and ss_hot, V
+     - 2.16, 2.31
+     - 2.23, 2.34
+   * - powerdown bench at ff_hot, uA
+     - 1.94
+     - 1.85
+   * - energy bench at tt, VDDA share, C_L Vdd^2
+     - 0.096
+     - 0.092
+
+The clock bench runs at code 0, where its search ends; its edge and level rows moved by
+less than 0.6 ps and 0.0004 Vdd. The VDDA share misses its 0.03 budget either way,
+since the follower feeds what the resonance takes from C_ER (``/tmp/cross/clock``,
+``/tmp/cross/pd_after2``, ``/tmp/cross/energy_tt2``; before: the same benches on the
+tree before the change, ``before_*``, ``pd_before``, ``energy_tt_before``).
 
 Comparator
 ----------
 
-``bench/blocks/comparator.sp``, schematic, run1 and run2; tt from ``try_cmp_tt_sch``.
+``bench/blocks/comparator.sp``, schematic, run1 and run3; tt from ``try_cmp_tt_sch``.
 Inputs of +-1 mV alternate from cycle to cycle.
 
 .. list-table::
@@ -299,7 +332,7 @@ crossing one.
 Handset bench
 -------------
 
-``bench/handset.sp`` at code 8, run2 (after the precharge change); tt from ``final``, the
+``bench/handset.sp`` at code 8, run3 (after the precharge change); tt from ``final``, the
 same tree. Drawn blocks extracted, the rest schematic. The limits are those of the
 handset's rows at tt and of the clock rows.
 
@@ -432,12 +465,12 @@ What fails at the crossings, and what we would do:
   edge than it returns on the other, which the follower, at 10 to 28 ns, cannot
   replace. Before the precharge change the follower's own +3.7 % error at the cold
   corners hid part of it (6.5 % at ss_cold_highv and 11.8 % at ss_cold_rclow in run1,
-  7.8 and 13.1 % in run2); at ff_hot_lowv the change took it from 13.0 to 11.4 %. The
+  7.8 and 13.1 % in run3); at ff_hot_lowv the change took it from 13.0 to 11.4 %. The
   balance of the two edges belongs to the clamps and the timing (the reservoir item).
 
 Cost
 ----
 
-Run1 took 416 s of CPU for the sixteen runs (176 s for the twelve block runs, 239 s for
-the four handset runs) and 4.0 min of wall time with two benches at once. Run2 took
-539 s of CPU and 5.5 min, beside a build of the layouts.
+Each pass is sixteen runs, two at once. Run1 took 416 s of CPU (176 s for the twelve
+block runs, 239 s for the four handset runs) and 4.0 min of wall time; run3 took 405 s
+(193 s and 212 s) and 3.5 min.
