@@ -54,9 +54,9 @@ xfastn FD GN CER VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58
 
 * MIDPOINT SERVO
 * A transconductor compares MID with VREF and sets the current of a PMOS into MID
-* against a fixed NMOS sink, so it can move MID by about 50 mV either way and no further.
-* CONTROL rests at VDDA in power-down, where the injection is off, so at a wake MID
-* starts low and never high.
+* against a fixed NMOS sink, so it can pull MID down by about 50 mV at most. CONTROL
+* rests at VDDA in power-down, where the injection is off, so at a wake MID starts low
+* and never high.
 * The divider is switched at its top and falls to ground in power-down: switched at its
 * bottom it charged to VDDA through 1 MOhm, and the powerdown bench read 0.8 uA more at
 * ff_hot 20 ns after the entry.
@@ -92,7 +92,7 @@ xcomp CONTROL VDDA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xinject MID CONTROL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2/0.5 um: twice the load, so it matches the sink with CONTROL near MIRROR
 xsink MID BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/1 um: twice the bias, the servo's reach of about 50 mV on MID
+* 2/1 um: twice the bias, so the servo pulls MID down by about 50 mV at most
 
 * POWER-DOWN PULLS
 xoffgn GN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -59,7 +59,7 @@ pair is taken cold, at the supply of its process's CI corner:
   line's largest rise-fall difference, and a PMOS at mid-rail is 30x weaker at -20 C
   than at 85 C.
 - At 1.89 V the gate drive stands well above threshold, so mobility rules and the ff
-  transistors are fastest cold. The tap lead, four inverter delays, is then shortest,
+  transistors are fastest cold. The tap lead, four inverter delays, is then shortest
   (193 to 217 ps at ff_cold_rchigh, 266 to 272 ps at tt), and the S3 gate swings
   hardest. CI runs no fast corner cold.
 - The passives move little with temperature (res_high_po about 0.05 %/K, so 5 % from
@@ -218,7 +218,7 @@ diodes moved the spread (``NOTES-cross.rst``). We mended it in
 ``circuit/precharge.spice``:
 
 - a servo holds MID at a resistive VDDA/2: a transconductor of 1.8 uA sets a PMOS current
-  into MID against a fixed 1.8 uA sink, which bounds its reach to about 50 mV either way;
+  into MID against a fixed 1.8 uA sink, so it can pull MID down by about 50 mV at most;
   its output rests at VDDA in power-down, so a wake starts with MID low, never high, and
   its reference divider is switched at the top, so that it falls to ground in
   power-down instead of charging from VDDA;
@@ -233,10 +233,11 @@ ss_hot, where the VDDA ledger is kept, it is 23.7 and 19.9 uA.
 
 The servo slows the wake. CER comes within 0.5 % of its hold level 113 to 271 ns after
 EN at the eight corners, against 45 to 104 ns before, because the 1 MOhm reference
-divider rises from ground with a time constant near 60 ns; once the fast mode ends CER
-stays between its hold level and 24 to 69 mV under it, never above
-(``/tmp/cross/settle``). Whole-driver benches at the
-final netlist (schematic, drawn blocks extracted), after against before:
+divider charges its own capacitance from ground; once the fast mode ends CER stays
+between its hold level and 24 to 69 mV under it, never above (``/tmp/cross/settle``).
+A divider of lower resistance switched in during the fast mode would start VREF at
+VDDA/2. Whole-driver benches at the final netlist (schematic, drawn blocks extracted),
+after against before:
 
 .. list-table::
    :header-rows: 1
@@ -320,14 +321,15 @@ Inputs of +-1 mV alternate from cycle to cycle.
 
 The schematic decides every cycle at every crossing. The same bench on the comparator's
 extraction (``/tmp/cross/cmp_ext``, ``/tmp/cross/try_cmp_tt``) gets all 5 wrong at tt,
-ss_cold_highv, ff_hot_lowv and ff_cold_rchigh and 2 at ss_cold_rclow; at tt it decides
-every cycle with +-5 mV and none with +-2.5 mV, in 856 to 872 ps
+ss_cold_highv, ff_hot_lowv and ff_cold_rchigh and 2 at ss_cold_rclow; at tt it gets
+every cycle right with +-5 mV and none with +-2.5 mV, in 856 to 872 ps
 (``/tmp/cross/cmp_ext_d``). Its tracking time constant is 23 to 37 ps and its hold load
 79 to 84 fF. In the extracted tt run hold B closes about 45 ps and the StrongARM clock
 about 100 ps later than in the schematic; as hold B closes the held difference reads
 8 to 12 mV towards A in both signs of the input, and 0 to 3 mV as the StrongARM clock
-rises, so DEC stays low. That is a tt result, not a
-crossing one.
+rises, so DEC stays low. That is a tt result, not a crossing one. We would give the
+hold B gate driver and the strobe gate the wiring load of hold A's in the layout, so
+that both holds close alike and take the same pedestal.
 
 Handset bench
 -------------
