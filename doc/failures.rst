@@ -1046,3 +1046,96 @@ gives 0.66 V and no measurable rising release [a_tt_8].
 Open: S2's drive and lead set the falling current zero, the falling release and, through
 them, LX and the code dependence of C_ER. The falling pulse end (S3 PULSE section) or a
 smaller S2 lead with a stronger falling resonance at ss_hot would be the next levers.
+
+Delay-line bench one pin short
+------------------------------
+
+The delay line gained its OUTB pin with the falling pulse end (425c593), and
+``bench/blocks/delay_line.sp`` still instantiated twelve pins, so ngspice stopped on
+the instance and the bench gave no figure at any corner. The bench now ties OUTB to a
+net of its own, REFDB, loaded like the two pass gates of the pulse selector (an
+inverter of 1.4/2.8 um and 3 fF of wiring). At tt on the schematic it gives 503 ps at
+code 0 and 1038 ps at code 31, a smallest step of 11.7 ps and 18.6 ps between the rise
+and fall delays (``signoff sim bench/crossings.toml delay_line --corner tt``).
+
+Comparator bench at 27 C at every corner
+----------------------------------------
+
+``bench/blocks/comparator.sp`` carried its own ``.temp 27``, which ``signoff sim``
+keeps after its own ``.temp`` line, so the bench ran at 27 C at every corner. At
+ss_cold_rclow (-20 C) the run with the deck's line gave a tracking time constant of
+22.5 ps and decisions in 648 ps, against 24.3 ps and 674 ps once the line was removed
+(schematic). The deck now takes its temperature from the corner.
+
+Precharge hold level across the corners
+---------------------------------------
+
+On its block bench the follower held CER at +3.7 % of VDDA/2 at ss_cold, ss_cold_highv
+and ss_cold_rclow, -3.9 % at ss_hot, -6.0 % at ff_hot and -6.6 % at ff_hot_lowv
+(schematic, ``/tmp/cross/run1`` and ``/tmp/cross/base``). A probe of the divider
+showed that MID carried nearly all of it: the two replica diodes take about 1.4 V of the
+supply, and with equal resistors MID sits at VDDA/2 plus half the difference of their
+drops, whatever the resistors' value. From
+ss_cold to ss_hot the PMOS diode's drop fell by 194 mV and the NMOS diode's by 52 mV.
+The rest was the followers: at ff_hot CER stood 22 mV under MID, because the PMOS
+followers see the whole of CER from source to drain and their diode only its own drop.
+
+Sizing did not move the spread. Each try was trimmed to 0 % at tt with the lower
+resistor and run at the eight corners (tt, the three CI corners, the four crossings),
+with plain ngspice on the decks that ``signoff sim`` wrote (``/tmp/cross/pre``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - try
+     - hold level, lowest to highest
+   * - as drawn (NMOS 7 um, PMOS 9 um, 0.15 um)
+     - -6.7 to +3.7 %
+   * - NMOS diode and followers 14 um
+     - -6.9 to +4.7 %
+   * - PMOS diode and followers 4.5 um
+     - -6.7 to +4.7 %
+   * - both of the above
+     - -7.4 to +5.6 %
+   * - PMOS bodies on VDDA
+     - -10.5 to +7.8 %
+   * - PMOS 18/0.3 um
+     - -12.1 to +9.8 %
+   * - NMOS 14/0.3 um and PMOS 18/0.3 um
+     - -14.4 to +8.3 %
+   * - 5.1 kOhm under the PMOS followers
+     - -6.1 to +3.6 %
+
+Tried and not kept: a servo on MID, a transconductor compares MID with a resistive VDDA/2 and sets
+a PMOS current into MID against a fixed 1.8 uA NMOS sink, with the 11 kOhm drain
+resistor under the PMOS followers. The first servo (0.5 uA tail, an 8/1 um injection
+device, 50 fF of compensation) slewed its output 1 V in 340 ns after the wake and had
+not settled by 450 ns (-2.5 % at tt). A 0.9 uA bias, a 1.8 uA tail and a 2/0.5 um
+injection device settled it, but a 2.5x2.5 um compensation capacitor let CER overshoot
+by 4 % at tt during the wake. With 5x5 um the hold level is -1.3 to +1.5 % at the
+eight corners, and the hold current is 23.7 uA at tt (20.9 before) and 45 uA at ff_hot
+(50 before) (``signoff sim bench/crossings.toml precharge --schematic``,
+``/tmp/cross/after2``).
+
+Switched at its bottom, the servo's reference divider charged to VDDA through 1 MOhm
+at every power-down entry. The powerdown bench at ff_hot read 2.66 uA against 1.85 uA
+before the servo, with VDDA drawing up to 0.95 uA in its window 20 to 30 ns after the
+entry, while the settled figure moved only from 0.456 to 0.496 uA
+(``/tmp/cross/pd_after``, ``/tmp/cross/pd_before``). Switched at its top by a
+2/0.18 um PMOS, the divider falls to ground instead: 1.94 uA, settled 0.460 uA
+(``/tmp/cross/pd_after2``). Not kept, because the servo's reference divider charges
+from ground at each wake and CER then takes 113 to 271 ns to come within 0.5 % of its
+hold level (45 to 104 ns before), past the wake row's 200 ns; the hold level stays open
+(``precharge_corners``).
+
+Handset release count at the cold corners at 1.89 V
+----------------------------------------------------
+
+At ss_cold_highv and ff_cold_rchigh, as at ss_cold and ff_hot, ``measure_release.py``
+found 18 rising releases in 9 cycles and left release_rise_ps unmeasured. After each
+rising release LX rings with up to 1.5 V of amplitude around CER, and as the falling
+pulse lifts the gate the ring takes the gate drive over min(OUT, LX) under 0.45 V a
+second time, about 640 ps after the real release. The real releases lie 13 ps before
+and 12 ps after the current zero (the first release of each cycle, from the same
+waves). The release measurement now counts a dip only if the switch stays open for
+100 ps after it; the ring itself stays open.
