@@ -113,12 +113,12 @@ The open items, each with its reason, are in `signoff/pending`; CI prints them l
 
 | block | file | contents |
 |---|---|---|
-| S3 switch | `circuit/s3_switch.spice` | bootstrapped NMOS (width a parameter, 24 um) with its boot capacitor, gate drive and bottom-plate sequence, freewheel switch LX to CER |
-| clamps | `circuit/clamp.spice` | S1 (45 um PMOS, its source on a pin of its own) and S2 (NMOS at S1's on-resistance) with tapered pre-drivers |
+| S3 switch | `circuit/s3_switch.spice`, `layout/s3_switch.tcl` | bootstrapped NMOS (width a parameter, 24 um) with its boot capacitor (13x the gate), gate drive and bottom-plate sequence, freewheel switch LX to CER |
+| clamps | `circuit/clamp.spice`, `layout/clamp.tcl` | S1 (60 um PMOS, its source on a pin of its own) and S2 (20 um NMOS) with tapered pre-drivers |
 | precharge buffer | `circuit/precharge.spice` | res_high_po divider with replica diodes, push-pull follower on CER, fast mode for the wait |
 | delay line | `circuit/delay_line.spice` | coded res_high_po reference, starved stages for both edges, REFD and the clamp tap |
-| comparator | `circuit/comparator.spice`, `layout/comparator.tcl` | two PMOS holds on equal MIM capacitors, StrongARM with NMOS inputs, SR latch reset in power-down |
-| timing | `circuit/timing.spice` | EN retiming with a delayed clear, REF gate, S3 pulse, clamp drives, freewheel, holds and strobe, CKCAL |
+| comparator | `circuit/comparator.spice`, `layout/comparator.tcl` | two transmission-gate holds on equal MIM capacitors, StrongARM with NMOS inputs, SR latch reset in power-down |
+| timing | `circuit/timing.spice` | EN retiming with a delayed clear, REF gate, S3 pulse, clamp drives, freewheel, holds and strobe, the search's clamp latches, CKCAL |
 | reservoir | `circuit/reservoir.spice` | C_ER, eight 1 pF cap_mim_m3_1 units |
 | top | `circuit/sadrim.spice` | the blocks above |
 | calibration | `rtl/sadrim_cal.sv` | wait, five-step binary search of CODE on DEC, code offset, RESEN, CMPEN, DONE |
@@ -160,7 +160,9 @@ make check          # the project's tests, then signoff run on every configurati
 Other targets: `make test` (the tests alone), `make split` (rewrites the energy bench's
 top after a change of `circuit/sadrim.spice`), `make sweep` (energy and edges against the
 code at typical, in `build/`), `make s3_sweep` (energy against the S3 width at typical,
-in `build/`). None of these is part of CI.
+in `build/`), `make crossings` (each block's shortest bench at the crossings of the
+ranges, configuration `bench/crossings.toml`, results in `doc/crossings.rst`). None of
+these is part of CI.
 
 ## Layout of the repository
 
@@ -173,4 +175,4 @@ in `build/`). None of these is part of CI.
 | `tools/` | the clock, release and energy measurements, the supply split of the top, the device-voltage check, plots |
 | `tests/` | tests of the tools; `tests/cases/` their inputs; `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the locked limits and the open items |
-| `doc/` | design review, design failures, plots |
+| `doc/` | design review, design failures, the crossings, plots |
