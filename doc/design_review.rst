@@ -258,3 +258,42 @@ run or a planted fault.
      - minor
      - The calibration logic runs in the clock bench in d_cosim.
      - clock bench at every corner
+
+Review of the search timing
+---------------------------
+
+The search was worked through again once the switch conducted about 700 ps after its
+REF edge rather than the 150 ps of the plan. Each case below was shown by a run of the
+search or the clock bench (``doc/failures.rst`` names the runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - At the search codes the rising release comes 1.1 to 1.3 ns after its REF edge,
+       after REF has fallen, so the run path's window (REF high, delayed) never lets S1
+       close after the strobe, while the previous edge's strobe tap closed it before S3.
+     - serious
+     - In the search each clamp is held by a latch set at an edge of the hold chain and
+       reset as RD4 or RD3 starts the next pulse.
+     - search bench at tt over the codes; ``search_timing`` stays open
+   * - S2
+     - Single-PMOS holds do not conduct while OUT is under about 0.8 V, so hold A keeps
+       the last cycle's level at the low codes and DEC is not monotonic in the code.
+     - serious
+     - Transmission-gate holds with NMOS dummies on the complement gate.
+     - offset row on the extraction; search bench at tt
+   * - S3
+     - The delay line's bias node is fed through the coded resistor string (megohms)
+       and settles over hundreds of nanoseconds, so each 20 ns search step sees the bias
+       of earlier codes.
+     - serious
+     - none yet: a bias whose node does not move with the code (code-switched
+       capacitance or current on a fixed bias)
+     - clock bench (the line bias during the search); ``line_bias_settling`` open
