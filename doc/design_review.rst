@@ -200,7 +200,8 @@ run or a planted fault.
      - Slicer data cut to +-5 mV; a phase counts as an error unless the lowest of each
        slicer's four precharged nodes reaches 0.9 of its supply in the low phase before it.
      - planted fault ``clamp_polarity`` on ``function_typical``, caught in CI (80 errors
-       at tt on the first-cut clamps, 144 on the present ones, 0 without the patch);
+       at tt on the first-cut clamps, 64 on the drawn ones with the slip drawn too, 0
+       without the patch);
        tests of the precharge count
    * - C2
      - The offset bench's ramp spanned +-24 mV, and a sample beyond it still printed a
