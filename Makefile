@@ -50,7 +50,7 @@ pending:
 handset:
 	signoff sim signoff/sadrim.toml handset --corner tt --out build/handset
 	$(PYTHON) tools/plot_clock.py build/handset/spec/handset/tt/wave.txt build/handset_tt.png \
-		--start 20e-9 --title "handset bench, tt, schematic"
+		--start 20e-9 --title "handset bench, tt, drawn blocks extracted"
 
 
 # CODE SWEEP AT TYPICAL

@@ -24,88 +24,114 @@ the decisions of a StrongARM comparator.
 The analog blocks are hand-written SPICE subcircuits on nfet_01v8 and pfet_01v8 at
 1.8 V, one block a file in `circuit/`. The calibration logic is SystemVerilog in
 `rtl/`, simulated inside the whole-driver clock bench through ngspice's d_cosim with
-Icarus. The comparator is drawn (`layout/`) from the kit's device generators, and every
-whole-driver bench simulates its extraction; the other blocks are still schematics with
-junction areas and estimated wire loads.
+Icarus. The S3 switch, the clamps and the comparator are drawn (`layout/`) from the kit's
+device generators, and every whole-driver bench simulates their extraction; the other
+blocks are schematics with junction areas and estimated wire loads.
 
 ## Results
 
-Every figure below is from `signoff run signoff/sadrim.toml` as CI runs it (`make check`)
-on commit 12fedc7, on the schematics with the comparator's extraction, unless the row
-says otherwise. The clock rows come from the clock bench, which wakes with C_ER empty,
-calibrates through the logic, runs, powers down with C_ER discharged and wakes again.
-In that run the search ended at code 0 at every corner, because DEC never rose (open
-item `search_timing`), so the clock rows are judged at code 0, not at the optimum.
-Every corner's figure is in `build/signoff/sadrim/spec/values.csv` after a run.
+Every figure below is from `signoff run` as CI runs it (`make check`) on commit 308d64c,
+with the S3 switch, the clamps and the comparator drawn and extracted and the other
+blocks on their schematics. The clock rows come from the clock bench, which wakes with
+C_ER empty, calibrates through the logic, runs, powers down with C_ER discharged and
+wakes again; the worse wake counts. The search does not yet find the optimum (open items
+`search_timing` and `line_bias_settling`): it ended at code 0 at both wakes at tt and
+ff_hot, at 10 and 20 at ss_cold and at 11 and 0 at ss_hot, so the clock rows are judged
+at those codes. Every corner's figure is in `build/signoff/sadrim/spec/values.csv`
+after a run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical: slicer errors, handset bench, code 8 | 0 | 0 | | | | met |
+| function_typical: slicer errors, handset bench, code 14 | 0 | 0 | | | | met |
 | function: slicer errors after the wake | 0 | 0 | 0 | 0 | 0 | met |
-| flat_top, x Vdd | at least 0.95 | 0.961 | 0.945 | 0.940 | 0.976 | open |
-| flat_bottom, x Vdd | at most 0.05 | 0.034 | 0.051 | 0.072 | 0.048 | open |
-| rise, ps | at most 250 | 232 | 295 | 271 | 194 | open |
-| fall, ps | at most 250 | 221 | 248 | 264 | 222 | open |
-| energy, C_L Vdd^2 | at most 0.85 | 1.72 | 1.60 | 1.67 | 1.77 | open |
-| power, mW | at most 3.2 | 2.78 | | | | met |
-| powerdown, uA | at most 5 | 1.58 | 1.96 | 2.16 | 2.20 | met |
-| wake, ns | at most 200 | none | none | none | none | open |
-| reservoir, % | at most 2 | 13.0 | 20.9 | 17.4 | 3.7 | open |
-| offset sigma, 30 samples, mV (extracted) | at most 8 | 7.6 | | | | met |
+| flat_top, x Vdd | at least 0.95 | 0.984 | 0.975 | 0.976 | 0.989 | met |
+| flat_bottom, x Vdd | at most 0.05 | 0.007 | 0.015 | 0.035 | 0.014 | met |
+| rise, ps | at most 250 | 196 | 252 | 232 | 164 | open |
+| fall, ps | at most 250 | 158 | 174 | 202 | 165 | met |
+| energy, C_L Vdd^2 | at most 0.85 | 1.91 | 1.89 | 1.95 | 1.99 | open |
+| power, mW | at most 3.2 | 3.10 | | | | met |
+| powerdown, uA | at most 5 | 1.64 | 1.97 | 2.16 | 1.92 | met |
+| wake, ns | at most 200 | 152 | none | none | none | open |
+| reservoir, % | at most 2 | 0.02 | 3.97 | 3.00 | 5.26 | open |
+| offset sigma, 30 samples, mV (extracted) | at most 8 | 7.28 | | | | met |
 | tapered inverter, same load, C_L Vdd^2 | | 1.18 | | | | reference |
 
-"None" means that no run of good phases followed either wake, so the bench prints the
+"None" means that no run of good phases followed a wake, so the bench prints the
 record's length plus 1 us (1402 ns). DONE rose 149.4 ns after EN at both wakes at every
-corner.
+corner. The offset's mean over the 30 samples is 11.8 mV on the extraction (open item
+`comparator_mean_offset`).
 
-The handset bench at tt (code 8, run mode, C_ER preset) gives rise 188 ps, fall 208 ps,
-top 0.973 Vdd, bottom 0.016 Vdd, a C_ER error of 0.75 %, 1.29 C_L Vdd^2 and 2.09 mW
-(`signoff sim signoff/sadrim.toml handset --corner tt`). Its own rows:
+The handset bench at tt (code 14, run mode, C_ER preset) gives rise 180 ps, fall 219 ps,
+top 0.959 Vdd, bottom 0.014 Vdd, a C_ER error of 1.1 %, 1.66 C_L Vdd^2 and 2.68 mW
+(`signoff sim signoff/sadrim.toml handset --corner tt`). Code 14 is the optimum of that
+bench at tt on the drawn core. Its own rows:
 
 | row | limit | tt | status |
 |---|---|---|---|
-| release_rise, ps from the current zero | -24.5 to 24.5 | 5.0 | met |
-| release_fall, ps from the current zero | -24.5 to 24.5 | 14.6 | met |
-| device_voltage, V | at most 1.98 | 2.04 | open |
-| junction_bias, V | at most 0.3 | 0.32 | open |
-| lx_window, V | at most 0.3 | 0.09 | met |
+| release_rise, ps from the current zero | -24.5 to 24.5 | 0.6 | met |
+| release_fall, ps from the current zero | -24.5 to 24.5 | 12.9 | met |
+| device_voltage, V | at most 1.98 | 2.03 | open |
+| junction_bias, V | at most 0.3 | 0.24 | met |
+| lx_window, V | at most 0.3 | 0.24 | met |
 
 The clock bench's device rows (at most 1.98 V and 0.3 V through every mode) are open at
-2.45 to 2.72 V and 0.75 to 1.02 V, both on the freewheel switch while LX rings in the
-wait and the search.
+2.04 to 2.22 V and 0.32 to 0.50 V, both on the freewheel switch while LX rings after
+the releases; its LX window is 0.50 V beyond the rails at ss_cold and within 0.24 V at
+the other corners.
 
 ### Energy ledger
 
-Each block on its own supply, from the energy bench (run mode, code 8 at tt and
+Each block on its own supply, from the energy bench (run mode, code 14 at tt and
 ss_hot, C_L Vdd^2 per cycle, the change of C_ER's stored energy taken off the total):
 
-| block | first cut, tt | tt | budget, tt | ss_hot | budget, ss_hot |
-|---|---|---|---|---|---|
-| S3 switch | 1.36 | 0.254 | 0.28 | 0.253 | 0.29 |
-| top-up through S1 | 0.54 | 0.574 | 0.28 | 0.710 | 0.35 |
-| S1 and S2 gates and pre-drivers | 0.19 | 0.144 | 0.13 | 0.145 | 0.13 |
-| timing and delay line | 0.46 | 0.291 | 0.05 | 0.294 | 0.05 |
-| precharge buffer and comparator (VDDA) | 0.03 | 0.029 | 0.03 | 0.007 | 0.03 |
-| total | 2.57 | 1.29 | 0.77 | 1.40 | 0.85 |
+| block | first cut, tt | schematic, code 8, tt | drawn, tt | budget, tt | drawn, ss_hot | budget, ss_hot |
+|---|---|---|---|---|---|---|
+| S3 switch | 1.36 | 0.254 | 0.359 | 0.28 | 0.349 | 0.29 |
+| top-up through S1 | 0.54 | 0.574 | 0.717 | 0.28 | 0.961 | 0.35 |
+| S1 and S2 gates and pre-drivers | 0.19 | 0.144 | 0.229 | 0.13 | 0.229 | 0.13 |
+| timing and delay line | 0.46 | 0.291 | 0.329 | 0.05 | 0.329 | 0.05 |
+| precharge buffer and comparator (VDDA) | 0.03 | 0.029 | 0.022 | 0.03 | 0.005 | 0.03 |
+| total | 2.57 | 1.29 | 1.65 | 0.77 | 1.86 | 0.85 |
 
-The switch's own line is met; the top-up is not, because the switch takes 200 ps or
-more to lift its gate and the closing clamp must therefore lead the release by 203 to
-269 ps to keep the edges under 250 ps. The timing block and the line are six times over
-their share; the S3 pulse path, with about 30 fF on S3ON pulsed twice a cycle, is the
-largest part. Each attempt and its figures are in `doc/failures.rst`.
+The schematic column is the energy bench on d05eea2, before the layouts. The drawn
+switch's wiring on its gate and plate costs boost and makes it conduct later, which
+moves energy into the top-up; the clamps were widened to 60 and 20 um to hold the tops
+at the slow corners. The switch still needs 150 to 430 ps to lift its gate, so the
+closing clamp must lead the release by 160 to 300 ps and S1 carries a large part of
+each edge. The energy row is unmet after the three recorded attempts at ss_hot; each
+attempt and its figures are in `doc/failures.rst`.
 
-![Clock at the slicers, handset bench at tt, code 8](doc/handset_tt.png)
+![Clock at the slicers, handset bench at tt, code 14](doc/handset_tt.png)
 
-### Drawn comparator
+### Drawn blocks
 
-The comparator is drawn by `layout/comparator.tcl` from the kit's device generators
-(one row of single-finger devices, the input pair and the holds in common-centroid
-order with dummies at the ends, metal3 channels). It passes the kit's KLayout and
-Magic DRC and LVS in `signoff run signoff/sadrim_comparator.toml`, covers 7,760 um2,
-and meets its offset row after extraction. Its plot (`make layout_plots`, written by
-`tools/plot_layout.py`):
+The S3 switch, the clamps and the comparator are drawn by `layout/s3_switch.tcl`,
+`layout/clamp.tcl` and `layout/comparator.tcl` from the kit's device generators through
+the placement and routing procedures of `layout/place_route.tcl` (one row of
+single-finger devices, each in its own guard ring, metal3 channels, load current on
+wide straps). Each passes the kit's KLayout and Magic DRC and LVS in its own
+configuration, and every whole-driver bench simulates its extraction (capacitance only).
+In the comparator the input pair and the holds are in common-centroid order with
+dummies at the ends.
 
+| block | configuration | area, um2 | wiring, fF | sign-off |
+|---|---|---|---|---|
+| S3 switch | `signoff/sadrim_s3_switch.toml` | 3,510 | 229 | PASS |
+| clamps | `signoff/sadrim_clamp.toml` | 1,291 | 150 | PASS |
+| comparator | `signoff/sadrim_comparator.toml` | 8,586 | 499 | PASS |
+
+Plots (`make layout_plots`, written by `tools/plot_layout.py`):
+
+![S3 switch layout](doc/s3_switch_layout.png)
+![Clamp layout](doc/clamp_layout.png)
 ![Comparator layout](doc/comparator_layout.png)
+
+The planted faults are caught in CI: `ref_gate_polarity` (144 slicer errors at tt),
+`clamp_polarity` (64, the slip drawn in the clamp layout as well) and
+`comparator_pair_gate` (a unit of the input pair on the wrong hold, caught by LVS).
+
+CI on a clean clone of 308d64c with an empty HOME: 1,120 s wall and 95 CPU-minutes on 8
+cores (install 6 s, build 52 s, tests and sign-off 1,062 s).
 
 The open items, each with its reason, are in `signoff/pending`; CI prints them last.
 
