@@ -1139,3 +1139,17 @@ second time, about 640 ps after the real release. The real releases lie 13 ps be
 and 12 ps after the current zero (the first release of each cycle, from the same
 waves). The release measurement now counts a dip only if the switch stays open for
 100 ps after it; the ring itself stays open.
+
+Energy row out of reach with this timing
+----------------------------------------
+
+After the three levers at ss_hot (the plate follower taken off OUT, the gate charge, the
+13x boot capacitor, above) the energy bench gave 1.38 at ss_hot on the schematic, and
+1.86 once the switch and the clamps were drawn and the clamps widened to hold the slow
+corners' tops (CI run on 308d64c, code 14). The ledger shows where it goes: the switch
+needs 150 to 430 ps to lift its gate, so the closing clamp leads the release by 160 to
+300 ps and the top-up through S1 is 0.72 at tt and 0.96 at ss_hot against 0.28 and
+0.35; the timing block with the line takes 0.33 against 0.05, most of it in the pulse
+path that drives S3ON, the freewheel inputs and the line's starved stages twice a cycle.
+Both need the shorter path from REF to conduction named under the search clamps. The
+row stays open with its best figure.
