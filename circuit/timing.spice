@@ -240,12 +240,13 @@ xcm TAP CMPENB CB VDD VSS timing_nand2 wn=1.5 wp=1
 * 0.42/0.7 um: the weak PMOS pair holds S2 back until its lead matches S1's, which
 * holds C_ER at Vdd/2; each 10 ps of extra S2 lead takes C_ER about 8 mV down
 xcf TAP CMPEN CF VDD VSS timing_nor2 wp=0.7
-* 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire; 0.84 um NMOS
-* pairs, so that S1 opens before S3 conducts on the falling edge
+* 3 um PMOS in three: S1ON rises fast into the pre-driver and 3 fF of wire; wn 0.84 um
+* (1.68 um in each series pair), so that S1 opens before S3 conducts on the falling edge
 xs1 RD3 CB W1B ENIB S1ON VDD VSS timing_clamp_rise wn=0.84 wp=3
 xce CF ENIB CE VDD VSS timing_nor2
-* 2 um PMOS in two; 0.84 um NMOS pairs, so that S2 opens before S3 conducts on the rising
-* edge: at 0.42 um it held OUT for 50 ps after S3 had closed and drained C_ER
+* 2 um PMOS in two; wn 0.84 um (1.68 um in each series pair), so that S2 opens before S3
+* conducts on the rising edge: at 0.42 um it held OUT for 50 ps after S3 had closed and
+* drained C_ER
 xs2 RD4 CE W2B S2ON VDD VSS timing_clamp_fall wn=0.84 wp=2
 
 * CALIBRATION CLOCK
