@@ -61,9 +61,11 @@ module sadrim_cal_reset_tb;
         $display("before %s reset: CODE=%b RESEN=%b CMPEN=%b DONE=%b", label, CODE, RESEN, CMPEN, DONE);
         RSTN = 1'b0;
         comparator_on = 1'b0;
-        #1;
+
+        // Check before the next CKCAL edge, so that only an asynchronous reset passes.
+        #0.2;
         check({label, ", reset edge"});
-        #20;
+        #20.8;
         check({label, ", in reset"});
         RSTN = 1'b1;
         #5;
