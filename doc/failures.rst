@@ -1153,3 +1153,38 @@ needs 150 to 430 ps to lift its gate, so the closing clamp leads the release by 
 path that drives S3ON, the freewheel inputs and the line's starved stages twice a cycle.
 Both need the shorter path from REF to conduction named under the search clamps. The
 row stays open with its best figure.
+
+Notes for doc/failures.rst: the logic's reset test
+==================================================
+
+The RTL met the reset test at its first run (``reset_unknowns = 0``, run
+``/tmp/logic/sim1``, RTL in Icarus, no analog corner), so we met no design failure. We
+planted three bugs in copies of ``rtl/sadrim_cal.sv``, none committed; two of them
+show where the figure alone is not the whole test.
+
+CODE flop without its reset
+---------------------------
+
+With ``code <= '0`` taken out of the reset branch, CODE stays unknown through the
+power-up reset and the wait: the command prints ``reset_unknowns = 15`` (five bits at
+three checks). At the later resets CODE holds its known search value (11000, then
+01110), which the figure does not count. The bench counts these as mismatches (6 of
+the 9 checks) and the command exits non-zero, so the run gives no value and the row
+``logic_reset`` fails as not measured (run ``/tmp/logic/sim_bug2``).
+
+Clock divider without its reset
+-------------------------------
+
+The divided clock stays unknown and never ticks, so every output holds its reset
+value and each check passes, but CMPEN never rises. The bench's watchdog ends the run
+at 2000 ns before the figure line, and the command fails with "the simulation stopped
+before the end of the test" (run ``/tmp/logic/bug_clock2``).
+
+DEC synchroniser without its reset
+----------------------------------
+
+Not seen: ``reset_unknowns = 0`` and no mismatch (run ``/tmp/logic/bug_sync2``). The two
+flops take a known DEC two logic clocks after the release, well inside the 12-clock
+wait, so no unknown reaches an output. An internal flop whose state is flushed before
+it is read stays outside a test of the outputs; the model bench (``logic.failures``)
+or a look at the synthesised netlist's reset nets has to cover it.
