@@ -196,6 +196,7 @@ these is part of CI.
 |---|---|
 | `circuit/` | the IP's subcircuits |
 | `rtl/` | the calibration logic |
+| `tb/` | the calibration logic's reset test in Icarus (the `logic` bench, run by `tools/logic_reset.py`) |
 | `layout/` | Magic scripts of the drawn blocks and their placement and routing procedures |
 | `bench/` | ngspice benches: handset, energy, clock, search, offset, powerdown, inverter; `bench/load/` holds the slicer bank and the bench's logic buffers; `bench/blocks/` the block benches |
 | `tools/` | the clock, release and energy measurements, the supply split of the top, the device-voltage check, plots |
