@@ -1188,3 +1188,25 @@ flops take a known DEC two logic clocks after the release, well inside the 12-cl
 wait, so no unknown reaches an output. An internal flop whose state is flushed before
 it is read stays outside a test of the outputs; the model bench (``logic.failures``)
 or a look at the synthesised netlist's reset nets has to cover it.
+
+Removal check against a logic edge that does not occur
+------------------------------------------------------
+
+The first routed run (run folder /tmp/flow/run2, RSTN constrained on CKCAL) met setup
+but left a hold slack of -0.74 ns at the fast corner, on the removal check of
+CODE[0] and the other logic registers. OpenSTA checks the release of RSTN against
+the logic clock's edge at the same CKCAL edge, but RSTN holds the divider in reset
+then, so that edge does not come; the first logic edge after the release comes one
+CKCAL period later. Fixed in the SDC: set_max_delay 2.0 from RSTN to the logic clock
+bounds that window (1.64 ns slack at the slow corner, /tmp/flow/run3), and
+set_false_path -hold removes the removal check there. The divider's own removal
+check against CKCAL stays, and the worst hold slack became 0.043 ns at the slow corner
+(run3).
+
+No corner on report_worst_slack
+-------------------------------
+
+report_worst_slack in the installed OpenROAD rejects -corner (STA-0562), so one
+session with both corners gives only the worst over both. The flow script writes an
+endpoint report for each corner and check with report_checks -corner -format end
+and takes the least slack from each.
