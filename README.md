@@ -30,7 +30,7 @@ blocks are schematics with junction areas and estimated wire loads.
 
 ## Results
 
-Every figure below is from `signoff run` as CI runs it (`make check`) on commit 308d64c,
+Every figure below is from `signoff run` as CI runs it (`make check`) on commit 85331fc,
 with the S3 switch, the clamps and the comparator drawn and extracted and the other
 blocks on their schematics. The clock rows come from the clock bench, which wakes with
 C_ER empty, calibrates through the logic, runs, powers down with C_ER discharged and
@@ -55,6 +55,10 @@ after a run.
 | reservoir, % | at most 2 | 0.02 | 3.97 | 3.00 | 5.26 | open |
 | offset sigma, 30 samples, mV (extracted) | at most 8 | 7.28 | | | | met |
 | tapered inverter, same load, C_L Vdd^2 | | 1.18 | | | | reference |
+| logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | | | met |
+| flow_setup: worst setup slack, slow and fast, 5 % derate, ns | at least 0 | 0.31 | | | | met |
+| flow_hold: worst hold slack, ns | at least 0 | 0.043 | | | | met |
+| flow_route: route violations | 0 | 0 | | | | met |
 
 "None" means that no run of good phases followed a wake, so the bench prints the
 record's length plus 1 us (1402 ns). DONE rose 149.4 ns after EN at both wakes at every
@@ -130,8 +134,14 @@ The planted faults are caught in CI: `ref_gate_polarity` (144 slicer errors at t
 `clamp_polarity` (64, the slip drawn in the clamp layout as well) and
 `comparator_pair_gate` (a unit of the input pair on the wrong hold, caught by LVS).
 
-CI on a clean clone of 308d64c with an empty HOME: 1,120 s wall and 95 CPU-minutes on 8
-cores (install 6 s, build 52 s, tests and sign-off 1,062 s).
+The calibration logic's reset test (`tb/`, RTL in Icarus) and its run through the kit's
+stock OpenROAD flow on sky130_fd_sc_hd (`flow/`, slow and fast Liberty, 5 % derate,
+routed; 120 cells, 1,321 um2) are benches of `signoff/sadrim.toml`; the logic figures in
+the table come from them, not from a circuit simulation. The self-checking bench around
+the model waits for the model.
+
+CI on a clean clone of 85331fc with an empty HOME: 902 s wall and 78 CPU-minutes on 8
+cores (install 5 s, build 39 s, tests and sign-off 858 s); 123 tests passed.
 
 The open items, each with its reason, are in `signoff/pending`; CI prints them last.
 
