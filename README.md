@@ -79,9 +79,11 @@ bench at tt on the drawn core. Its own rows:
 | lx_window, V | at most 0.3 | 0.24 | met |
 
 The clock bench's device rows (at most 1.98 V and 0.3 V through every mode) are open at
-2.04 to 2.22 V and 0.32 to 0.50 V, both on the freewheel switch while LX rings after
-the releases; its LX window is 0.50 V beyond the rails at ss_cold and within 0.24 V at
-the other corners.
+2.04 to 2.22 V and 0.32 to 0.50 V. At tt, ss_hot and ff_hot the worst device is the
+delay line's starved NMOS xs2n (drain to source, and its source junction), which the
+bench names but which has not been traced; at ss_cold it is the freewheel switch while
+LX rings. The LX window is 0.50 V beyond the rails at ss_cold and within 0.24 V at the
+other corners.
 
 ### Energy ledger
 
