@@ -99,7 +99,7 @@ ss_hot, C_L Vdd^2 per cycle, the change of C_ER's stored energy taken off the to
 | precharge buffer and comparator (VDDA) | 0.03 | 0.029 | 0.022 | 0.03 | 0.005 | 0.03 |
 | total | 2.57 | 1.29 | 1.65 | 0.77 | 1.86 | 0.85 |
 
-The schematic column is the energy bench on d05eea2, before the layouts. The drawn
+The schematic column is the energy bench on d05eea2, before the S3 switch and the clamps were drawn (the comparator extracted, the rest schematic). The drawn
 switch's wiring on its gate and plate costs boost and makes it conduct later, which
 moves energy into the top-up; the clamps were widened to 60 and 20 um to hold the tops
 at the slow corners. The switch still needs 150 to 430 ps to lift its gate, so the
