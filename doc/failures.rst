@@ -1210,3 +1210,36 @@ report_worst_slack in the installed OpenROAD rejects -corner (STA-0562), so one
 session with both corners gives only the worst over both. The flow script writes an
 endpoint report for each corner and check with report_checks -corner -format end
 and takes the least slack from each.
+
+Delay-line bias that settles over hundreds of nanoseconds
+---------------------------------------------------------
+
+The line's reference ran a few hundred nanoamperes through 261 kOhm units into a
+stack of twelve 0.42 um diodes. In a code-step deck (delay line alone at tt, the search's
+codes 16, 8, 12, 14, 15 every 20 ns after a wake) the delay at code 16 read 361 ps
+against 826 ps on the block bench's operating point, and VBN was still drifting at
+169 ns. Each search step therefore saw the bias of earlier codes. Fix: the whole
+reference at twenty times the current (units of 17.5 um, the diode stack as 20 fingers,
+the enable switch 20 um), so the string and VBN settle within a step: at ss_cold the
+delay at code 15 moves 1.8 ps between 20 and 40 ns after its step.
+
+Four tries on the way, each on the block bench at the four corners:
+
+- The diode widened to 8.4 um in one finger: another model bin, so the mirror gain
+  changed and codes above 20 lost their edges (no crossing within the period).
+- One unit of 14 um and the longer segments drawn as single resistors of n units'
+  length: the heads, a fixed part of each resistor, no longer scaled with the code
+  (about 6 % of a unit), and at ff_hot code 16 gave 15 ps less than code 15.
+- Unit resistors in series for every segment, but PMOS switches alone: the two lower
+  segments sit about 0.8 V above VSS, where a PMOS with its body at VDD is barely on;
+  the code-15 switch then added about a unit, and the step from code 15 to 16 was
+  negative at ss_cold (-3 ps) and ff_hot. Longer switches against leakage made it
+  worse (-44 ps at ss_cold). Fix: transmission gates on the two lower segments.
+- Switches of 20 um: their capacitance on the string slowed the settling to 5 ps a
+  step at ss_cold; 6 um (12 um on the MSB) keep it within 2 ps.
+
+The 0.42 um fingers failed to bin under the sign-off's model files (w/nf at a bin's
+edge), so the fingers are 0.45 um. The line now spans 499 to 1,056 ps at tt, 656 to
+1,324 ps at ss_cold, 395 to 948 ps at ff_hot and 659 to 1,258 ps at ss_hot, monotonic
+at all four, with a mean step of 17.7 to 21.2 ps; its reference costs 0.003 C_L Vdd^2
+more at code 14 and 0.05 more at code 0.
