@@ -1243,3 +1243,9 @@ edge), so the fingers are 0.45 um. The line now spans 499 to 1,056 ps at tt, 656
 1,324 ps at ss_cold, 395 to 948 ps at ff_hot and 659 to 1,258 ps at ss_hot, monotonic
 at all four, with a mean step of 17.7 to 21.2 ps; its reference costs 0.003 C_L Vdd^2
 more at code 14 and 0.05 more at code 0.
+
+The clock bench at ss_cold after the bias fix (``signoff sim`` of the clock bench on the
+schematic with the drawn blocks extracted, run folder /tmp/lead/line/clock_ssc) still
+calibrated to code 0 at both wakes (codes 10 and 20 before), so no run of good phases
+followed: the search's own timing, with the release, holds and strobe after REF has
+fallen, remains the cause there (search_timing in the open items).
