@@ -1249,3 +1249,16 @@ schematic with the drawn blocks extracted, run folder /tmp/lead/line/clock_ssc) 
 calibrated to code 0 at both wakes (codes 10 and 20 before), so no run of good phases
 followed: the search's own timing, with the release, holds and strobe after REF has
 fallen, remains the cause there (search_timing in the open items).
+
+Hand-set code after the line's new reference
+--------------------------------------------
+
+With the new reference the handset bench at code 14 released the rising edge 55 ps
+and the falling edge 30 ps late at code 13 (the block bench's equal-delay code), so the
+whole driver's line is about three codes longer than the old figures: the old bias
+had not settled within the handset bench's 30 ns. A sweep of the handset bench at tt
+(codes 8 to 12, run folders /tmp/lead/hs/c8 to c12, drawn blocks extracted) gave
+releases of -6.1 / 14.4, -1.9 / 13.3, 3.0 / 12.8, 9.1 / 14.3 and 30.6 / 19.9 ps
+(rising / falling) and 1.74, 1.69, 1.64, 1.60 and 1.57 C_L Vdd^2. The hand-set code is
+now 11, the last code whose releases stay within one LSB plus 10 ps; there the worst
+device sees 1.970 V and LX stays within its window.
