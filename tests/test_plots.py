@@ -71,3 +71,64 @@ def test_clock_plot_window_outside_record_fails(tmp_path):
 def test_clock_plot_without_its_columns_fails(tmp_path):
     (tmp_path / "wave.txt").write_text("time ck0\n0 0\n1e-12 0\n2e-12 0\n")
     assert plot_clock.main([str(tmp_path / "wave.txt"), str(tmp_path / "clock.png")]) == 1
+
+
+import plot_corners  # noqa: E402
+import plot_wake  # noqa: E402
+
+
+def write_wake(path, code=13):
+    time = np.linspace(0, 250e-9, 501)
+    columns = {"time": time, "en": 1.8 * (time > 5e-9), "cer": 0.9 * (1 - np.exp(-time / 20e-9)),
+               "out": 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 500e6 * time)),
+               "done": 1.8 * (time > 160e-9)}
+    for bit in range(5):
+        columns[f"code{bit}"] = 1.8 * ((code >> bit) & 1) * (time > 160e-9)
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[name][index]:.6e}" for name in names)
+                                for index in range(len(time))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_wake_code_is_read_from_its_bits_lsb_first(tmp_path):
+    write_wake(tmp_path / "wave.txt", code=13)
+    wave = plot_wake.read_wave(tmp_path / "wave.txt")
+    trace = plot_wake.code_trace(wave, 1.8)
+    assert trace[0] == 0 and trace[-1] == 13
+    assert plot_wake.main([str(tmp_path / "wave.txt"), str(tmp_path / "wake.png")]) == 0
+    assert (tmp_path / "wake.png").stat().st_size > 1000
+
+
+def test_wake_plot_past_the_record_fails(tmp_path):
+    write_wake(tmp_path / "wave.txt")
+    assert plot_wake.main([str(tmp_path / "wave.txt"), str(tmp_path / "wake.png"), "--stop", "300e-9"]) == 1
+
+
+def write_values(path, energies, inverter="1.18"):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"energy,{corner},{value},C_L Vdd^2,schematic" for corner, value in energies.items()]
+    if inverter is not None:
+        lines.append(f"inverter,tt,{inverter},C_L Vdd^2,schematic")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_corners_are_read_in_corner_order(tmp_path, capsys):
+    write_values(tmp_path / "values.csv", {"ff_hot": 1.9, "tt": 1.5, "ss_hot": 1.8, "ss_cold": 1.6})
+    energies, inverter = plot_corners.figures(plot_corners.read_values(tmp_path / "values.csv"))
+    assert energies == [1.5, 1.6, 1.8, 1.9] and inverter == 1.18
+    assert plot_corners.main([str(tmp_path / "values.csv"), str(tmp_path / "corners.png")]) == 0
+    assert "tt: 1.500 C_L Vdd^2, 1.27 of the inverter" in capsys.readouterr().out
+
+
+def test_corners_with_a_missing_corner_or_inverter_fail(tmp_path):
+    write_values(tmp_path / "values.csv", {"tt": 1.5, "ss_cold": 1.6, "ss_hot": 1.8})
+    assert plot_corners.main([str(tmp_path / "values.csv"), str(tmp_path / "corners.png")]) == 1
+    write_values(tmp_path / "values.csv", {"tt": 1.5, "ss_cold": 1.6, "ss_hot": 1.8, "ff_hot": 1.9},
+                 inverter=None)
+    assert plot_corners.main([str(tmp_path / "values.csv"), str(tmp_path / "corners.png")]) == 1
+
+
+def test_corners_with_a_garbled_value_fail(tmp_path):
+    write_values(tmp_path / "values.csv", {"tt": "1,5", "ss_cold": 1.6, "ss_hot": 1.8, "ff_hot": 1.9})
+    assert plot_corners.main([str(tmp_path / "values.csv"), str(tmp_path / "corners.png")]) == 1
+    assert plot_corners.main([str(tmp_path / "absent.csv"), str(tmp_path / "corners.png")]) == 1
