@@ -7,92 +7,51 @@ xeninvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * 0.84 um: static, twice the NMOS
 
 * CODED REFERENCE
-* The code sets the reference resistor, so the delay grows with the code. Each segment
-* is a series of equal units, so that the heads keep the binary ratios at every corner,
-* and is shorted by a switch whose gate is its code bit. The reference runs at about
-* 20 times the current of a plain mirror, so that VBN settles within a search step.
-xpen RTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 20 um: 20 mV drop at the code-0 current; 0.18 um long, off across the string in power-down
-xr0_0 RTOP R1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-* 17.5 um: one unit, 17.2 kOhm; 16 ps a unit at tt
-xr1_0 R1 R1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-* 2 units
-xr1_1 R1_1 R2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr2_0 R2 R2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-* 4 units
-xr2_1 R2_1 R2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr2_2 R2_2 R2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr2_3 R2_3 R3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr3_0 R3 R3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-* 8 units
-xr3_1 R3_1 R3_2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr3_2 R3_2 R3_3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr3_3 R3_3 R3_4 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr3_4 R3_4 R3_5 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr3_5 R3_5 R3_6 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr3_6 R3_6 R3_7 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr3_7 R3_7 R4 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_0 R4 R4_1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-* 16 units
-xr4_1 R4_1 R4_2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_2 R4_2 R4_3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_3 R4_3 R4_4 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_4 R4_4 R4_5 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_5 R4_5 R4_6 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_6 R4_6 R4_7 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_7 R4_7 R4_8 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_8 R4_8 R4_9 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_9 R4_9 R4_10 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_10 R4_10 R4_11 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_11 R4_11 R4_12 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_12 R4_12 R4_13 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_13 R4_13 R4_14 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_14 R4_14 R4_15 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xr4_15 R4_15 R5 VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-xrfix R5 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=14
-* 14 um: sets the code-0 current, 13.9 kOhm
-xsw0 RTOP CODE0 R1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6 um: near VDD, well below one unit; wider switches slow the string's settling
-xsw1 R1 CODE1 R2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* as bit 0
-xsw2 R2 CODE2 R3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* as bit 0
-* The two lower segments sit about 0.8 V above VSS, where a PMOS alone is barely on
-* (the code-15 to code-16 step was negative at ss_cold), so they take transmission gates.
-xsw3 R3 CODE3 R4 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6 um: as bit 0
-xsw3n R3 CODE3B R4 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6 um: carries the gate where the PMOS is weak
-xsw4 R4 CODE4 R5 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 12 um: least gate drive; must stay below one unit for the step from code 15 to 16
-xsw4n R4 CODE4B R5 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 12 um: as its PMOS
-xcode3n CODE3B CODE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42 um: static, minimum
-xcode3p CODE3B CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 0.84 um: static, twice the NMOS
-xcode4n CODE4B CODE4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* as bit 3
-xcode4p CODE4B CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* as bit 3
+* The code sets the reference resistor, so the delay grows linearly with the code.
+* Each segment is shorted by a PMOS switch whose gate is its code bit; the least
+* significant segments sit at the top of the string, where the switches see the
+* most gate drive.
+xpen RTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: 20 mV drop at the code-0 current; 0.18 um long, off across the string in power-down
+xr0 RTOP R1 VSS sky130_fd_pr__res_high_po w=0.35 l=280
+* 280 um: one unit, 260.9 kOhm
+xr1 R1 R2 VSS sky130_fd_pr__res_high_po w=0.35 l=560.98
+* 560.98 um: 2 units, heads included
+xr2 R2 R3 VSS sky130_fd_pr__res_high_po w=0.35 l=1122.95
+* 1122.95 um: 4 units, heads included
+xr3 R3 R4 VSS sky130_fd_pr__res_high_po w=0.35 l=2246.88
+* 2246.88 um: 8 units, heads included
+xr4 R4 R5 VSS sky130_fd_pr__res_high_po w=0.35 l=4494.74
+* 4494.74 um: 16 units, heads included
+xrfix R5 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=280
+* 280 um: 1 units set the code-0 current
+xsw0 RTOP CODE0 R1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: on-resistance well below one unit
+xsw1 R1 CODE1 R2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: as bit 0
+xsw2 R2 CODE2 R3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: as bit 0
+xsw3 R3 CODE3 R4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: as bit 0
+xsw4 R4 CODE4 R5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: least gate drive, but shunts sixteen units
 
 * BIAS
 * The diode is a stack of short devices, so that it follows the short starving
-* devices over the whole current range and over the corners. Its fingers keep the
-* width of a plain mirror's 0.42 um stack at 20 times its current.
-xdiode0 VBN VBN VBN_1 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-* 12 in series, 20 fingers of 0.45 um: sets the mirror gain into the starving devices
-xdiode1 VBN_1 VBN VBN_2 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode2 VBN_2 VBN VBN_3 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode3 VBN_3 VBN VBN_4 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode4 VBN_4 VBN VBN_5 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode5 VBN_5 VBN VBN_6 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode6 VBN_6 VBN VBN_7 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode7 VBN_7 VBN VBN_8 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode8 VBN_8 VBN VBN_9 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode9 VBN_9 VBN VBN_10 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode10 VBN_10 VBN VBN_11 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
-xdiode11 VBN_11 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=20 ad=1.305 as=1.305 pd=18 ps=18
+* devices over the whole current range and over the corners.
+xdiode0 VBN VBN VBN_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 12 in series: sets the mirror gain into the starving devices
+xdiode1 VBN_1 VBN VBN_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode2 VBN_2 VBN VBN_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode3 VBN_3 VBN VBN_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode4 VBN_4 VBN VBN_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode5 VBN_5 VBN VBN_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode6 VBN_6 VBN VBN_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode7 VBN_7 VBN VBN_8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode8 VBN_8 VBN VBN_9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode9 VBN_9 VBN VBN_10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode10 VBN_10 VBN VBN_11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode11 VBN_11 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdecap VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 16 um2: holds VBN against the kick of the starving gates
 

@@ -1211,8 +1211,8 @@ session with both corners gives only the worst over both. The flow script writes
 endpoint report for each corner and check with report_checks -corner -format end
 and takes the least slack from each.
 
-Delay-line bias that settles over hundreds of nanoseconds
----------------------------------------------------------
+Delay-line bias that settles over hundreds of nanoseconds (tried, not kept)
+---------------------------------------------------------------------------
 
 The line's reference ran a few hundred nanoamperes through 261 kOhm units into a
 stack of twelve 0.42 um diodes. In a code-step deck (delay line alone at tt, the search's
@@ -1250,8 +1250,8 @@ calibrated to code 0 at both wakes (codes 10 and 20 before), so no run of good p
 followed: the search's own timing, with the release, holds and strobe after REF has
 fallen, remains the cause there (search_timing in the open items).
 
-Hand-set code after the line's new reference
---------------------------------------------
+Hand-set code after the line's new reference (not kept)
+-------------------------------------------------------
 
 With the new reference the handset bench at code 14 released the rising edge 55 ps
 and the falling edge 30 ps late at code 13 (the block bench's equal-delay code), so the
@@ -1262,3 +1262,17 @@ releases of -6.1 / 14.4, -1.9 / 13.3, 3.0 / 12.8, 9.1 / 14.3 and 30.6 / 19.9 ps
 (rising / falling) and 1.74, 1.69, 1.64, 1.60 and 1.57 C_L Vdd^2. The hand-set code is
 now 11, the last code whose releases stay within one LSB plus 10 ps; there the worst
 device sees 1.970 V and LX stays within its window.
+
+Why the faster reference was not kept
+-------------------------------------
+
+The energy bench at ss_hot at code 11 (run folder /tmp/lead/hs/en_ssh) showed no S3
+pulse at all (S3 0.000 C_L Vdd^2, total 0.82): the new reference's delay grows by 18.9
+to 21.2 ps a code at ss_hot and ss_cold against 12.9 before, so above about code 10
+the line's delay in the whole driver passes the 1 ns half period and the pulse
+selector loses its pulse. The search starts at code 16, where the slow corners then
+have no pulse either. The old reference's spread over corners was the favourable
+one (narrow at ss_cold, wide at ff_hot). A fast reference must keep that: VBN lower at
+the slow corners (a wider diode stack at the same mirror gain) or a range scaled by
+corner. We restored the old line and the hand-set code 14; line_bias_settling stays
+open with this attempt recorded.
