@@ -11,7 +11,7 @@ CELL_FILES := $(CELLS:%=circuit/%.spice)
 DRAWN := comparator clamp s3_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build: build/rtl/sadrim_cal.vvp build/rtl/sadrim_cal_reset_tb.vvp $(DRAWN:%=build/layout/%.gds)
+build: build/rtl/sadrim_cal.vvp build/rtl/sadrim_cal_reset_tb.vvp build/logic/sadrim_cal_cells.spice $(DRAWN:%=build/layout/%.gds)
 	$(PYTHON) tools/check_netlists.py circuit/*.spice bench/load/*.spice
 	$(PYTHON) tools/split_supplies.py circuit/sadrim.spice $(CELL_FILES) --out bench/sadrim_split.spice --check
 	$(PYTHON) tools/device_stress.py bench/handset.sp circuit/sadrim.spice $(CELL_FILES) --out build/stress/handset.ctl
@@ -28,6 +28,28 @@ build/rtl/sadrim_cal.vvp: rtl/sadrim_cal.sv
 build/rtl/sadrim_cal_reset_tb.vvp: rtl/sadrim_cal.sv tb/sadrim_cal_reset_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# CALIBRATION LOGIC ON THE KIT'S CELLS
+# The flow's own synthesis step, on the kit's typical Liberty; the flow's platform copy of it
+# gives the same netlist. Yosys's abc hangs on a long TMPDIR or a dumb terminal.
+LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SYNTH_WORK := $(CURDIR)/build/synth
+SYNTH_NETLIST := $(SYNTH_WORK)/results/sky130hd/sadrim_cal/base/1_2_yosys.v
+
+build/logic/sadrim_cal.v: rtl/sadrim_cal.sv flow/config.mk flow/sadrim_cal.sdc
+	rm -rf $(SYNTH_WORK)
+	mkdir -p $(SYNTH_WORK) build/logic
+	scratch=$$(mktemp -d /tmp/syXXXX); \
+	TMPDIR=$$scratch TERM=xterm env -u MAKEFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(SYNTH_WORK) LIB_FILES=$(LOGIC_LIB) \
+		$(SYNTH_NETLIST) > $(SYNTH_WORK)/synth.log 2>&1; \
+	status=$$?; rm -rf $$scratch; \
+	if [ $$status -ne 0 ]; then tail -20 $(SYNTH_WORK)/synth.log; exit 1; fi
+	cp $(SYNTH_NETLIST) $@
+
+build/logic/sadrim_cal_cells.spice: build/logic/sadrim_cal.v tools/logic_netlist.py
+	$(PYTHON) tools/logic_netlist.py $< --cells $(LOGIC_CELLS) --out $@
 
 # Magic writes the generated device cells beside the layout, so each block has a folder.
 build/layout/%.gds: layout/%.tcl layout/place_route.tcl
