@@ -37,7 +37,8 @@ def tokens(text):
             if not match:
                 raise NetlistError(f"line {number}: cannot read '{line[position:].strip()}'")
             word = match[0]
-            yield (word[1:] if word.startswith("\\") else word), number
+            escaped = word.startswith("\\")
+            yield (word[1:] if escaped else word), number, escaped
             position = match.end()
 
 
@@ -55,15 +56,19 @@ class Reader:
     def take(self, expected=None):
         if self.position >= len(self.items):
             raise NetlistError("the netlist ends inside a statement")
-        word, number = self.items[self.position]
+        word, number, _ = self.items[self.position]
         if expected is not None and word != expected:
             raise NetlistError(f"line {number}: '{expected}' expected, found '{word}'")
         self.position += 1
         return word
 
+    def escaped(self):
+        return self.position < len(self.items) and self.items[self.position][2]
+
     def name(self):
+        escaped = self.escaped()
         word = self.take()
-        if word in "().,;[]:=" or word[0].isdigit():
+        if not escaped and (word in "().,;[]:=" or word[0].isdigit()):
             raise NetlistError(f"line {self.line()}: a name expected, found '{word}'")
         return word
 
@@ -89,9 +94,10 @@ def bits(name, span):
 
 def reference(reader):
     """One bit: a name, a name with an index, a constant, or nothing."""
-    word = reader.peek()
-    if word == ")":
+    if reader.peek() == ")":
         return None
+    if reader.escaped():
+        return reader.take()
     word = reader.take()
     constant = CONSTANT.match(word)
     if constant:

@@ -1,0 +1,29 @@
+.subckt small_cells CK D1 D0 Q OUT1 OUT0 VDD VSS
+x_1_ D0 D1 VSS VSS VDD VDD _0_ sky130_fd_sc_hd__nand2_1
+xheld0 _0_ VSS VSS VDD VDD Q sky130_fd_sc_hd__inv_1
+x_2_ Q VDD VSS VSS VDD VDD _2___COUT_open OUT1 sky130_fd_sc_hd__ha_1
+x_3_ CK VSS VSS VDD VDD OUT0 sky130_fd_sc_hd__buf_1
+.ends small_cells
+
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+X1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__ha_1 A B VGND VNB VPB VPWR COUT
++ SUM
+X0 COUT A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 SUM B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
