@@ -1276,3 +1276,28 @@ one (narrow at ss_cold, wide at ff_hot). A fast reference must keep that: VBN lo
 the slow corners (a wider diode stack at the same mirror gain) or a range scaled by
 corner. We restored the old line and the hand-set code 14; line_bias_settling stays
 open with this attempt recorded.
+
+Calibration logic in the power-down bench
+-----------------------------------------
+
+The synthesised logic (104 cells of sky130_fd_sc_hd, 1,244 transistors, from the flow's
+own synthesis step) now runs in the power-down bench on the kit's cell netlists. Its
+registers are preset by ``.ic`` on each flip-flop's slave latch, since the logic needs
+150 ns from reset to reach run; the preset follows the register names and the one-hot
+state encoding that the synthesis chose, found by simulating the netlist alone from reset
+with DEC high (DONE at 153.7 ns with code 27, as the RTL gives).
+
+- Bench time: 2 min 22 s of CPU at tt without the logic, 12 min 31 s with it (the same
+  4,326 steps a run, 28 ms a step against 5.5 ms), about 9 min on a quieter machine.
+- Longer steps (100 ps maximum): 6 min 26 s, but the figures moved by about 5 %
+  (1.372 against 1.290 uA with REF low). Not kept.
+- KLU: 10 min 22 s against 12 min 31 s, the search entries 0.1 % apart. Not kept, since
+  the other benches use the default solver; it is the cheapest saving found.
+- bypass=1: no faster, and it moved the logic's current after reset from 44 to 62 nA.
+  Not kept.
+- A first netlist writer stripped the underscores of the synthesis's net names, so a net
+  ``_0_`` would have become ground; names starting with a digit now get an ``n``.
+
+The kit's cell netlists carry no junction areas, so the logic's settled leakage at
+ff_hot is 0.011 uA against 0.69 uA that the Liberty gives for the same cells at ff,
+1.95 V, 100 C; that gap is not measured (open item ``powerdown_bench_time``).
