@@ -44,14 +44,17 @@ meas tran i1 avg i(vcls) from=3.5n to=4n
 meas tran v_s1 avg v(out) from=3.5n to=4n
 meas tran i2 avg i(vout) from=5.5n to=6n
 meas tran v_s2 avg v(out) from=5.5n to=6n
+meas tran icmp avg i(vcmp) from=5.5n to=6n
 
 * FIGURES
 * The source pulls charge out of its positive node, so i(vout) is negative while OUT rises.
 let c_out_ff = -1e15*q/(v2 - v1)
 let r_s1_ohm = (supply - v_s1)/(-i1)
 let r_s2_ohm = v_s2/(-i2)
+let comparator_off_ua = -1e6*icmp
 echo "c_out_ff = $&c_out_ff"
 echo "r_s1_ohm = $&r_s1_ohm"
 echo "r_s2_ohm = $&r_s2_ohm"
+echo "comparator_off_ua = $&comparator_off_ua"
 .endc
 .end

@@ -110,6 +110,7 @@ let s1_open_lag_ps = 1e12*(s1_open - s1_open_cmd)
 let s2_open_lag_ps = 1e12*(s2_open - s2_open_cmd)
 let s3_charge_pc = -1e12*qs3/4
 let s3_pj = -1e12*qs3*supply/2
+let clamp_charge_pc = -1e12*qcl/2
 let clamp_gates_pj = -1e12*qcl*supply/2
 let topup_pj = -1e12*qcls*supply/2
 echo "r_peak_rise_ohm = $&r_peak_rise_ohm"
@@ -128,6 +129,7 @@ echo "s1_open_lag_ps = $&s1_open_lag_ps"
 echo "s2_open_lag_ps = $&s2_open_lag_ps"
 echo "s3_charge_pc = $&s3_charge_pc"
 echo "s3_pj = $&s3_pj"
+echo "clamp_charge_pc = $&clamp_charge_pc"
 echo "clamp_gates_pj = $&clamp_gates_pj"
 echo "topup_pj = $&topup_pj"
 .endc

@@ -1,0 +1,44 @@
+import numpy as np
+
+from .energy import CODES, ModelError
+
+STEPS = 5
+START = 16
+DRAWS = 1000
+SEED = 1
+
+
+# Five binary-search steps from code 16 as the logic runs them: DEC is 1 when B - A exceeds
+# the comparator's offset plus its noise, and then the bit under test stays. Offsets are
+# per die, one per row; noise is per decision, a column per step.
+def search(difference_mv, offset_mv, noise_mv=None, code_offset=0):
+    difference_mv = np.asarray(difference_mv, dtype=float)
+    if difference_mv.shape != (CODES,):
+        raise ModelError(f"the search curve has {difference_mv.size} codes, not {CODES}")
+    offset_mv = np.atleast_1d(np.asarray(offset_mv, dtype=float))
+    noise_mv = np.zeros((len(offset_mv), STEPS)) if noise_mv is None else np.asarray(noise_mv, dtype=float)
+    code = np.full(len(offset_mv), START)
+    trial = START
+    for step in range(STEPS):
+        decision = difference_mv[code] > offset_mv + noise_mv[:, step]
+        code = np.where(decision, code, code & ~trial)
+        trial >>= 1
+        code = code | trial
+    return np.maximum(code - code_offset, 0)
+
+
+def optimum(energy):
+    return int(np.argmin(np.asarray(energy)))
+
+
+# Largest distance of the calibrated code from the swept optimum over fixed-seed draws.
+def misses(difference_mv, energy, offset_mean_mv, offset_sigma_mv, noise_sigma_mv, code_offset,
+           draws=DRAWS, seed=SEED):
+    if offset_sigma_mv < 0 or noise_sigma_mv < 0:
+        raise ModelError("a sigma is negative")
+    generator = np.random.default_rng(seed)
+    offsets = offset_mean_mv + offset_sigma_mv * generator.standard_normal(draws)
+    noise = noise_sigma_mv * generator.standard_normal((draws, STEPS))
+    codes = search(difference_mv, offsets, noise, code_offset)
+    best = optimum(energy)
+    return int(np.max(np.abs(codes - best))), codes
