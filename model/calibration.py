@@ -6,6 +6,9 @@ STEPS = 5
 START = 16
 DRAWS = 1000
 SEED = 1
+# the StrongARM integrates for about this long before its latch takes over
+INTEGRATION_WINDOW = 100e-12
+BOLTZMANN = 1.380649e-23
 
 
 # Five binary-search steps from code 16 as the logic runs them: DEC is 1 when B - A exceeds
@@ -42,3 +45,12 @@ def misses(difference_mv, energy, offset_mean_mv, offset_sigma_mv, noise_sigma_m
     codes = search(difference_mv, offsets, noise, code_offset)
     best = optimum(energy)
     return int(np.max(np.abs(codes - best))), codes
+
+
+# Input-referred noise of one decision, an estimate: the .noise density over the
+# integration window's bandwidth, and the kT/C of both holds.
+def noise_estimate_mv(values):
+    band = 1 / (2 * INTEGRATION_WINDOW)
+    integrated = (values["input_noise_density_nv"] * 1e-9) ** 2 * band
+    sampled = 2 * BOLTZMANN * (values["temp"] + 273.15) / (values["hold_capacitance_ff"] * 1e-15)
+    return 1e3 * np.sqrt(integrated + sampled)

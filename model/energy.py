@@ -85,6 +85,8 @@ LAGS = ("close_lag_rise_ps", "release_lag_rise_ps", "close_lag_fall_ps", "releas
 # Switch instants: each command plus its block's lag from the power path bench.
 def switch_windows(parameters, codes):
     require(parameters, LAGS)
+    if min(parameters[name] for name in LAGS) <= 0:
+        raise ModelError("a switch lag of the power path bench is not positive")
     edge = command_edges(parameters, codes)
     p = {name: parameters[name] * PS for name in LAGS}
     half = PERIOD / 2
@@ -139,18 +141,17 @@ def ledger(parameters, codes=None):
 
 # RELEASE AGAINST THE CURRENT ZERO
 
-# The rising edge once more with S3 held closed: its current zero against the release,
-# negative when the release is early.
+# The settled run-mode cycle once more with the rising pulse held on: the release against
+# the current zero, negative when the release is early.
 def release_error(parameters, codes):
     codes = np.asarray(codes)
     windows = switch_windows(parameters, codes)
-    path = power_path(parameters)
     close, release = windows.s3_rise
-    s2_open = windows.s2[1]
-    times, _, currents = resonance.free_edge(path, s2_open, close, np.full(np.shape(release), 10 * PERIOD),
-                                             stop=PERIOD)
-    zero = resonance.current_zero(times, currents, close)
-    return (np.asarray(release) - zero).reshape(np.shape(codes))
+    held = resonance.Windows(s3_rise=(close, np.asarray(release) + PERIOD / 4), s3_fall=windows.s3_fall,
+                             s1=windows.s1, s2=windows.s2)
+    _, trace = resonance.run_cycles(power_path(parameters), held, PERIOD, SETTLE_CYCLES + 1)
+    zero = resonance.current_zero(trace["time"], trace["current"], close)
+    return (np.asarray(release) - zero).reshape(codes.shape)
 
 
 # SEARCH

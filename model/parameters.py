@@ -42,6 +42,16 @@ def read(path):
     return values
 
 
+CORNER = re.compile(r"^# corner (\S+)$", re.MULTILINE)
+
+
+def corner_of(path):
+    found = CORNER.findall(Path(path).read_text())
+    if len(found) != 1:
+        raise ModelError(f"{path} names {len(found)} corners, not one")
+    return found[0]
+
+
 def write(path, values, comments):
     lines = [f"# {line}" for line in comments]
     lines += [f"{name} {value:.6g}" for name, value in values.items()]

@@ -150,14 +150,6 @@ def free_edge(path, s2_open, close, release, stop, r_s3=None, v_cer=None):
     return np.array(times), np.array(outs), np.array(currents)
 
 
-def value_at(times, values, instants):
-    instants = np.asarray(instants, dtype=float)
-    columns = values.reshape(len(times), -1)
-    flat = np.broadcast_to(instants, columns.shape[1:]).ravel() if columns.shape[1] > 1 else instants.ravel()
-    result = np.array([np.interp(t, times, columns[:, k]) for k, t in enumerate(np.atleast_1d(flat))])
-    return result.reshape(np.shape(instants)) if np.ndim(instants) else result[0]
-
-
 # First zero of the current after it has flowed, in each column; NaN where none.
 def current_zero(times, currents, after):
     columns = currents.reshape(len(times), -1)

@@ -78,14 +78,15 @@ meas tran out_r find v(out) at=$&tpeak_r
 meas tran out_f find v(out) at=$&tpeak_f
 
 * CLAMP GATES
-meas tran s1_close when v(xcl.g1)=$&half fall=1 td=$&on_r
-meas tran s1_cmd when v(s1on)=$&half rise=1 td=$&on_r
-meas tran s2_close when v(xcl.g2)=$&half rise=1 td=$&on_f
-meas tran s2_cmd when v(s2on)=$&half rise=1 td=$&on_f
-meas tran s2_open when v(xcl.g2)=$&half fall=1 td=9n
+* Each command edge is taken in the last cycle, and its gate's crossing after it.
+meas tran s1_cmd when v(s1on)=$&half rise=1 td=9n
+meas tran s1_close when v(xcl.g1)=$&half fall=1 td=$&s1_cmd
+meas tran s2_cmd when v(s2on)=$&half rise=1 td=10n
+meas tran s2_close when v(xcl.g2)=$&half rise=1 td=$&s2_cmd
 meas tran s2_open_cmd when v(s2on)=$&half fall=1 td=9n
-meas tran s1_open when v(xcl.g1)=$&half rise=1 td=10n
+meas tran s2_open when v(xcl.g2)=$&half fall=1 td=$&s2_open_cmd
 meas tran s1_open_cmd when v(s1on)=$&half fall=1 td=10n
+meas tran s1_open when v(xcl.g1)=$&half rise=1 td=$&s1_open_cmd
 
 * ENERGY OVER THE LAST TWO CYCLES
 meas tran qs3 integ i(vs3) from=9n to=13n
