@@ -11,7 +11,7 @@ CELL_FILES := $(CELLS:%=circuit/%.spice)
 DRAWN := comparator clamp s3_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build: build/rtl/sadrim_cal.vvp build/rtl/sadrim_cal_reset_tb.vvp $(DRAWN:%=build/layout/%.gds)
+build: build/rtl/sadrim_cal.vvp build/rtl/sadrim_cal_reset_tb.vvp build/rtl/sadrim_cal_tb.vvp $(DRAWN:%=build/layout/%.gds)
 	$(PYTHON) tools/check_netlists.py circuit/*.spice bench/load/*.spice
 	$(PYTHON) tools/split_supplies.py circuit/sadrim.spice $(CELL_FILES) --out bench/sadrim_split.spice --check
 	$(PYTHON) tools/device_stress.py bench/handset.sp circuit/sadrim.spice $(CELL_FILES) --out build/stress/handset.ctl
@@ -26,6 +26,10 @@ build/rtl/sadrim_cal.vvp: rtl/sadrim_cal.sv
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
 build/rtl/sadrim_cal_reset_tb.vvp: rtl/sadrim_cal.sv tb/sadrim_cal_reset_tb.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+build/rtl/sadrim_cal_tb.vvp: rtl/sadrim_cal.sv tb/sadrim_cal_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 

@@ -38,9 +38,16 @@ module sadrim_cal_tb;
     real curve [0:CODES-1];  // B - A at each code, mV
     real offset_mean, offset_sigma, noise_sigma;
 
+    // $sscanf takes the leading number of a token, so each character is checked as well.
     function automatic real number(input string text, input string what);
         real value;
-        if ($sscanf(text, "%f", value) != 1) begin
+        bit  plain;
+        plain = text.len() > 0;
+        for (int i = 0; i < text.len(); i++) begin
+            if (!((text[i] >= "0" && text[i] <= "9") || text[i] == "+" || text[i] == "-" || text[i] == "."
+                  || text[i] == "e" || text[i] == "E")) plain = 1'b0;
+        end
+        if (!plain || $sscanf(text, "%f", value) != 1) begin
             $display("curve: %s is not a number (%s)", what, text);
             $finish;
         end
