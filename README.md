@@ -139,8 +139,18 @@ The planted faults are caught in CI: `ref_gate_polarity` (144 slicer errors at t
 The calibration logic's reset test (`tb/`, RTL in Icarus) and its run through the kit's
 stock OpenROAD flow on sky130_fd_sc_hd (`flow/`, slow and fast Liberty, 5 % derate,
 routed; 120 cells, 1,321 um2) are benches of `signoff/sadrim.toml`; the logic figures in
-the table come from them, not from a circuit simulation. The self-checking bench around
-the model waits for the model.
+the table come from them, not from a circuit simulation.
+
+The self-checking bench (`tb/sadrim_cal_tb.sv`, run by `tools/logic_bench.py` after the
+reset test in the logic bench) takes the comparator's decisions from the model's search
+curve at tt, with one offset drawn per die and noise per decision, and compares CODE,
+RESEN, CMPEN and DONE after every wake with a reference search of its own: 164 wakes (50
+dies twice, a reset in the search, 63 directed dies that reach every search result) and
+1961 checks. The model's curve is not in this tree yet, so the bench stops there and
+takes the reset figure with it. On the hand-written test curve in `tests/cases/logic/` it
+counts 0 failures, and 84 with the planted fault `search_last_decision` (the code offset
+taken off the code under trial before the last decision), which CI can catch only once
+the model is in.
 
 CI on a clean clone of 85331fc with an empty HOME: 902 s wall and 78 CPU-minutes on 8
 cores (install 5 s, build 39 s, tests and sign-off 858 s); 123 tests passed.
