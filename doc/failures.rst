@@ -1301,3 +1301,56 @@ with DEC high (DONE at 153.7 ns with code 27, as the RTL gives).
 The kit's cell netlists carry no junction areas, so the logic's settled leakage at
 ff_hot is 0.011 uA against 0.69 uA that the Liberty gives for the same cells at ff,
 1.95 V, 100 C; that gap is not measured (open item ``powerdown_bench_time``).
+
+The model's block benches
+-------------------------
+
+Tries on the way to the model bench (``signoff sim signoff/sadrim.toml model``, drawn
+blocks extracted):
+
+- Comparator noise at a plain operating point: with the strobe high and A = B the DC
+  solution latched (OA 0 V, OB 1.8 V), and the input-referred density read 112 nV/rtHz at
+  1 GHz. Fix: OA and OB held at VDDA through 1 H chokes, which stands for the integration
+  phase; 4.5 nV/rtHz at 1 GHz at tt. The noise stays an estimate (density at 1 GHz over an
+  assumed 100 ps integration window, plus kT/C of both holds).
+- Clamp lags measured from the S3 pulse: at ss_cold S1ON rises before S3ON, so the S1
+  edge was taken in the next cycle and the lag read -1690 ps. Fix: each clamp lag from
+  its own command edge in the last cycle (307 ps at ss_cold); the model refuses a lag
+  that is not positive.
+- The comparator's VDDA current over the whole record read -0.97 uA at tt, the
+  displacement current of the hold switches' junctions while OUT ramps. Fix: averaged
+  over the static end of the record.
+- S3 counted as closed from the bench's half-peak current: the top-up at code 14 rose to
+  0.80, but the model's optimum moved to code 25 against 14 on the transistors. Not kept;
+  S3 closes at its drive threshold (0.45 V, as in the release measurement).
+- S3 as its loss-equivalent resistance over the pulse (43 Ohm rising, 92 Ohm falling,
+  against 56 and 46 Ohm at the peak) moved the top-up at code 14 from 0.648 to 0.661 only.
+  Not kept.
+
+The model's top-up stays about 0.1 C_L Vdd^2 low at tt (0.648 at code 14 against 0.745 on
+the power-path bench and 0.717 on the energy bench), and its release lies about 2 to 3
+LSB from its own current zero; neither is explained. LX still rings with about 2 mA when
+S3 closes, and the power-path bench's edge starts about 150 ps after the model's.
+
+The logic's self-checking bench
+-------------------------------
+
+- The first run counted 163 failures, one per full wake: the bench expected RESEN,
+  CMPEN and DONE at 1, 0, 0 at the DONE edge, where the logic rightly gives 1, 0, 1.
+  Fixed in the bench.
+- Icarus refused the RTL's code offset in a localparam (a hierarchical reference in a
+  constant expression); the bench reads it into a variable at time 0, so it still takes
+  the RTL's own value.
+- Icarus's ``$sscanf`` with ``%f`` took 12 from ``12,68`` and matched a format's literal
+  text loosely (``code %d`` took ``codex 3``). The bench's reader now splits each line
+  into tokens, compares the key as a string and checks every character of a number.
+- Without the model in the tree the bench command stops, and signoff then voids the
+  reset test's figure too, since both run in one command.
+
+Slips of the RTL tried on the test curve (copies, not kept), failures of 1,961 checks:
+decision sense inverted 817; one search step too few 401; the code offset without its
+clip at 0, 7; the code offset taken before the last decision 84 (the planted fault,
+``search_last_decision``; 78 on the model's curve); DEC retimed by one flip-flop 49; a
+wait of 11 clocks 1,168; steps of 4 clocks 1,007; CMPEN left high after the search 163;
+RESEN never raised 1,145; the clip written as ``decided <= CODE_OFFSET`` 0, an equivalent
+slip (4 - 4 = 0).
