@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
-.PHONY: build split check test signoff pending handset sweep s3_sweep crossings layout_plots clean
+.PHONY: build split check test signoff pending handset sweep s3_sweep crossings layout_plots datasheet_plots clean
 
 # BUILD
 CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
@@ -125,3 +125,13 @@ layout_plots: $(DRAWN:%=build/layout/%.gds)
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS FROM THE LAST SIGN-OFF RUN (after make check)
+SPEC := build/signoff/sadrim/spec
+datasheet_plots:
+	$(PYTHON) tools/plot_clock.py $(SPEC)/handset/tt/wave.txt doc/handset_tt.png --start 20e-9 \
+		--title "handset bench, tt, code 14, drawn blocks extracted"
+	$(PYTHON) tools/plot_wake.py $(SPEC)/clock/tt/wave.txt doc/wake_tt.png --stop 240e-9 \
+		--title "clock bench, tt, first wake, drawn blocks extracted"
+	$(PYTHON) tools/plot_corners.py $(SPEC)/values.csv doc/energy_corners.png \
+		--title "clock bench after calibration, drawn blocks extracted"

@@ -30,7 +30,7 @@ blocks are schematics with junction areas and estimated wire loads.
 
 ## Results
 
-Every figure below is from `signoff run` as CI runs it (`make check`) on commit 85331fc,
+Every figure below is from `signoff run` as CI runs it (`make check`) on commit f272555,
 with the S3 switch, the clamps and the comparator drawn and extracted and the other
 blocks on their schematics. The clock rows come from the clock bench, which wakes with
 C_ER empty, calibrates through the logic, runs, powers down with C_ER discharged and
@@ -50,11 +50,14 @@ after a run.
 | fall, ps | at most 250 | 158 | 174 | 202 | 165 | met |
 | energy, C_L Vdd^2 | at most 0.85 | 1.91 | 1.89 | 1.95 | 1.99 | open |
 | power, mW | at most 3.2 | 3.10 | | | | met |
-| powerdown, uA | at most 5 | 1.64 | 1.97 | 2.16 | 1.92 | met |
+| powerdown, uA, logic netlist included | at most 5 | 1.64 | 1.95 | 2.16 | 1.95 | met |
 | wake, ns | at most 200 | 152 | none | none | none | open |
 | reservoir, % | at most 2 | 0.02 | 3.97 | 3.00 | 5.26 | open |
 | offset sigma, 30 samples, mV (extracted) | at most 8 | 7.28 | | | | met |
+| model: model against the transistors on energy, % | at most 10 | 7.9 | 9.3 | 1.5 | 9.9 | met |
+| calibration_draws: code from the swept optimum, 1,000 model draws, LSB | at most 1 (stretch) | 5 | 22 | 26 | 5 | unmet |
 | tapered inverter, same load, C_L Vdd^2 | | 1.18 | | | | reference |
+| logic_bench: failed checks of 1,961, RTL on the model's curve | 0 | 0 | | | | met |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | | | met |
 | flow_setup: worst setup slack, slow and fast, 5 % derate, ns | at least 0 | 0.31 | | | | met |
 | flow_hold: worst hold slack, ns | at least 0 | 0.043 | | | | met |
@@ -132,28 +135,46 @@ Plots (`make layout_plots`, written by `tools/plot_layout.py`):
 ![Clamp layout](doc/clamp_layout.png)
 ![Comparator layout](doc/comparator_layout.png)
 
-The planted faults are caught in CI: `ref_gate_polarity` (144 slicer errors at tt),
-`clamp_polarity` (64, the slip drawn in the clamp layout as well) and
-`comparator_pair_gate` (a unit of the input pair on the wrong hold, caught by LVS).
+The five planted faults are caught in CI: `ref_gate_polarity` (144 slicer errors at tt),
+`clamp_polarity` (64, the slip drawn in the clamp layout as well), `line_code_bits`
+(CODE0 and CODE3 swapped at the line's instance in the top, caught by the model row,
+22.2 % at ff_hot), `search_last_decision` (the code offset taken before the last
+decision, 78 failed checks of the logic bench) and `comparator_pair_gate` (a unit of the
+input pair on the wrong hold, caught by LVS).
 
-The calibration logic's reset test (`tb/`, RTL in Icarus) and its run through the kit's
-stock OpenROAD flow on sky130_fd_sc_hd (`flow/`, slow and fast Liberty, 5 % derate,
-routed; 120 cells, 1,321 um2) are benches of `signoff/sadrim.toml`; the logic figures in
-the table come from them, not from a circuit simulation.
+The model (`model/`, `python3 -m model.bench`, the `model` bench) runs its block benches
+at each corner (timing and delay line, the power path, the load on OUT, the line's delay
+against code, the precharge buffer, the bank and the comparator's .noise, with the drawn
+blocks extracted), builds a lumped model of the power path from their figures, and
+compares its energy at its own calibrated code with a 30 ns whole-driver run at that code:
+7.9, 9.3, 1.5 and 9.9 % at tt, ss_cold, ss_hot and ff_hot. It reads low everywhere (its
+top-up is about 0.1 below the transistors' at tt). Over 1,000 fixed-seed draws of offset
+and noise its calibrated code lies up to 5, 22, 26 and 5 LSB from its swept optimum (the
+stretch row): at the slow corners its energy still falls at code 31. The comparator's
+noise is an estimate from .noise (0.36 to 0.50 mV input-referred).
 
-The self-checking bench (`tb/sadrim_cal_tb.sv`, run by `tools/logic_bench.py` after the
-reset test in the logic bench) takes the comparator's decisions from the model's search
-curve at tt, with one offset drawn per die and noise per decision, and compares CODE,
-RESEN, CMPEN and DONE after every wake with a reference search of its own: 164 wakes (50
-dies twice, a reset in the search, 63 directed dies that reach every search result) and
-1961 checks. The model's curve is not in this tree yet, so the bench stops there and
-takes the reset figure with it. On the hand-written test curve in `tests/cases/logic/` it
-counts 0 failures, and 84 with the planted fault `search_last_decision` (the code offset
-taken off the code under trial before the last decision), which CI can catch only once
-the model is in.
+The calibration logic's reset test, its self-checking bench and its run through the
+kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/`, slow and fast Liberty, 5 % derate,
+routed; 120 cells, 1,321 um2; setup slack 0.31 and 0.795 ns, hold slack 0.043 and 0.096 ns
+at the slow and fast corners) are benches of `signoff/sadrim.toml`; the logic figures in
+the table come from them, not from a circuit simulation. The self-checking bench
+(`tb/sadrim_cal_tb.sv`, run by `tools/logic_bench.py`) takes the comparator's decisions
+from the model's search curve at tt (`python3 -m model.search`), with one offset drawn per
+die and noise per decision, and compares CODE, RESEN, CMPEN and DONE after every wake
+with a reference search of its own: 164 wakes (50 dies twice, a reset in the search, 63
+directed dies that reach every search result) and 1,961 checks.
 
-CI on a clean clone of 85331fc with an empty HOME: 902 s wall and 78 CPU-minutes on 8
-cores (install 5 s, build 39 s, tests and sign-off 858 s); 123 tests passed.
+The power-down bench runs the logic's synthesised netlist on the kit's cell netlists
+(`make build` through the flow's own synthesis step, `tools/logic_netlist.py`) on its own
+supply, driving the mode and code pins; its share is 0.032 uA at tt and 0.056 uA at
+ff_hot. The kit's cell netlists carry no junction areas, so their junction leakage is
+not counted (open item `powerdown_bench_time`).
+
+The datasheet is `doc/datasheet.rst`; its plots come from this run
+(`make datasheet_plots` after `make check`) and from a code sweep of the handset bench.
+
+CI on a clean clone of f272555 with an empty HOME: 990 s wall and 101 CPU-minutes on 8
+cores (install 3 s, build 29 s, tests and sign-off 958 s); 189 tests passed.
 
 The open items, each with its reason, are in `signoff/pending`; CI prints them last.
 
@@ -193,14 +214,15 @@ The open items, each with its reason, are in `signoff/pending`; CI prints them l
 ## Running it
 
 The project needs ngspice 45 (with its d_cosim code model), Icarus Verilog, Magic, the
-SKY130 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib, and `signoff`,
+SKY130 kit under `PDK_ROOT`, the kit's stock OpenROAD flow under `FLOW_HOME` with yosys and
+OpenROAD, Python 3 with NumPy, pytest and Matplotlib, and `signoff`,
 the sign-off command installed on the design machines. `signoff` judges every row of
 the specification and its checks of the drawn blocks (DRC, LVS, extraction); its last
 line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 python3 -m pip install numpy pytest matplotlib
-make build          # netlist checks, the energy bench's top, the device-voltage check, the RTL, the layout
+make build          # netlist checks, the energy bench's top, the device-voltage check, the RTL, the logic on the kit's cells, the layout
 make handset        # the main job: handset bench at typical, plot in build/handset_tt.png
 make check          # the project's tests, then signoff run on every configuration, then the open items
 ```
@@ -208,7 +230,7 @@ make check          # the project's tests, then signoff run on every configurati
 Other targets: `make test` (the tests alone), `make split` (rewrites the energy bench's
 top after a change of `circuit/sadrim.spice`), `make sweep` (energy and edges against the
 code at typical, in `build/`), `make s3_sweep` (energy against the S3 width at typical,
-in `build/`), `make crossings` (each block's shortest bench at the crossings of the
+in `build/`), `make datasheet_plots` (the datasheet's plots from the last `make check`), `make crossings` (each block's shortest bench at the crossings of the
 ranges, configuration `bench/crossings.toml`, results in `doc/crossings.rst`). None of
 these is part of CI.
 
@@ -219,7 +241,8 @@ these is part of CI.
 | `circuit/` | the IP's subcircuits |
 | `rtl/` | the calibration logic |
 | `flow/` | the calibration logic's run through the kit's stock OpenROAD flow (the `flow` bench, `flow/run_flow.py`) |
-| `tb/` | the calibration logic's reset test in Icarus (the `logic` bench, run by `tools/logic_reset.py`) |
+| `tb/` | the calibration logic's reset test and self-checking bench in Icarus (the `logic` bench, run by `tools/logic_reset.py` and `tools/logic_bench.py`) |
+| `model/` | the Python model of energy and calibration, its command bench and its generated parameter files |
 | `layout/` | Magic scripts of the drawn blocks and their placement and routing procedures |
 | `bench/` | ngspice benches: handset, energy, clock, search, offset, powerdown, inverter; `bench/load/` holds the slicer bank and the bench's logic buffers; `bench/blocks/` the block benches |
 | `tools/` | the clock, release and energy measurements, the supply split of the top, the device-voltage check, plots |
