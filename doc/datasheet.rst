@@ -181,10 +181,17 @@ layouts (capacitance only) and the timing block, delay line, precharge buffer an
 reservoir on their schematics with junction areas and estimated wire loads; "model"
 means the Python model (``model/``); "RTL" and "flow" are the logic's own views. The
 clock rows come from the clock bench, which wakes with C_ER empty, calibrates through
-the logic in d_cosim, runs, powers down and wakes again; the worse wake counts. The
+the logic in d_cosim, runs, powers down and wakes again. It judges function, flat_top,
+flat_bottom, rise, fall, energy, power and reservoir over 182 to 214 ns, the 32 ns after
+the first wake's DONE. The second wake gives only its wake time and its code. The
 search does not yet find the optimum (open items ``search_timing`` and
 ``line_bias_settling``): it ended at code 0 at both wakes at tt and ff_hot, at 10 and 20
-at ss_cold and at 11 and 0 at ss_hot, and the clock rows are judged at those codes.
+at ss_cold and at 11 and 0 at ss_hot, and the clock rows are judged at those codes. At
+ss_cold and ss_hot a whole-driver run with the logic fails flat_top, fall and function
+later in the burst: the calibration ends on codes at which the top sinks below 0.95 Vdd
+and the fall grows past 250 ps as the line's bias moves on after DONE, and once the bias
+has settled at such a code the clock is lost and the slicers decide wrongly (open item
+``clock_late_in_burst``).
 
 .. list-table::
    :header-rows: 1
@@ -209,19 +216,19 @@ at ss_cold and at 11 and 0 at ss_hot, and the clock rows are judged at those cod
    * - function: slicer errors after the wake
      - 0
      - 0
-     - 0
-     - 0
+     - 0 in the window, fails later in the burst
+     - 0 in the window, fails later in the burst
      - 0
      - extracted
-     - met
+     - met at tt and ff_hot, fails at ss_cold and ss_hot
    * - flat_top, x Vdd
      - >= 0.95
      - 0.984
-     - 0.975
-     - 0.976
+     - 0.975 in the window, fails later in the burst
+     - 0.976 in the window, fails later in the burst
      - 0.989
      - extracted
-     - met
+     - met at tt and ff_hot, fails at ss_cold and ss_hot
    * - flat_bottom, x Vdd
      - <= 0.05
      - 0.007
@@ -241,11 +248,11 @@ at ss_cold and at 11 and 0 at ss_hot, and the clock rows are judged at those cod
    * - fall, ps
      - <= 250
      - 158
-     - 174
-     - 202
+     - 174 in the window, fails later in the burst
+     - 202 in the window, fails later in the burst
      - 165
      - extracted
-     - met
+     - met at tt and ff_hot, fails at ss_cold and ss_hot
    * - energy, C_L Vdd^2
      - <= 0.85 (stretch 0.6 at tt)
      - 1.91
@@ -286,14 +293,14 @@ at ss_cold and at 11 and 0 at ss_hot, and the clock rows are judged at those cod
      - 5.26
      - extracted
      - open
-   * - offset sigma, 30 fixed-seed samples, mV
+   * - offset sigma, 30 fixed-seed samples, OUT held at 0.8 Vdd (1.44 V), mV
      - <= 8
      - 7.28
      -
      -
      -
      - extracted comparator
-     - met
+     - met at 1.44 V
    * - model: model against transistors on energy, %
      - <= 10
      - 7.9
@@ -362,7 +369,10 @@ at ss_cold and at 11 and 0 at ss_hot, and the clock rows are judged at those cod
 "None" means that no run of good phases followed a wake; the bench then prints the
 record's length plus 1 us (1402 ns). DONE rose 149.4 ns after EN at both wakes at every
 corner. The offset's mean is 11.8 mV over the 30 samples (open item
-``comparator_mean_offset``).
+``comparator_mean_offset``). The offset was measured with OUT held at 1.44 V. At about
+0.9 to 1.1 V the holds track slowly (Design failures, "Tracking slow near 1 V whatever
+the size") and the comparator does not decide reliably there, so the figure does not
+hold at mid-rail.
 
 The project's own rows on the handset bench (tt, code 14, run mode, C_ER preset) and the
 clock bench's device rows:

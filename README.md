@@ -34,26 +34,32 @@ Every figure below is from `signoff run` as CI runs it (`make check`) on commit 
 with the S3 switch, the clamps and the comparator drawn and extracted and the other
 blocks on their schematics. The clock rows come from the clock bench, which wakes with
 C_ER empty, calibrates through the logic, runs, powers down with C_ER discharged and
-wakes again; the worse wake counts. The search does not yet find the optimum (open items
+wakes again. It judges function, flat_top, flat_bottom, rise, fall, energy, power and
+reservoir over 182 to 214 ns, the 32 ns after the first wake's DONE. The second wake
+gives only its wake time and its code. The search does not yet find the optimum (open items
 `search_timing` and `line_bias_settling`): it ended at code 0 at both wakes at tt and
 ff_hot, at 10 and 20 at ss_cold and at 11 and 0 at ss_hot, so the clock rows are judged
-at those codes. Every corner's figure is in `build/signoff/sadrim/spec/values.csv`
-after a run.
+at those codes. At ss_cold and ss_hot a whole-driver run with the logic fails flat_top,
+fall and function later in the burst: the calibration ends on codes at which the top
+sinks below 0.95 Vdd and the fall grows past 250 ps as the line's bias moves on after
+DONE, and once the bias has settled at such a code the clock is lost and the slicers
+decide wrongly (open item `clock_late_in_burst`). Every corner's figure is in
+`build/signoff/sadrim/spec/values.csv` after a run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_typical: slicer errors, handset bench, code 14 | 0 | 0 | | | | met |
-| function: slicer errors after the wake | 0 | 0 | 0 | 0 | 0 | met |
-| flat_top, x Vdd | at least 0.95 | 0.984 | 0.975 | 0.976 | 0.989 | met |
+| function: slicer errors after the wake | 0 | 0 | 0 in the window, fails later in the burst | 0 in the window, fails later in the burst | 0 | met at tt and ff_hot, fails at ss_cold and ss_hot |
+| flat_top, x Vdd | at least 0.95 | 0.984 | 0.975 in the window, fails later in the burst | 0.976 in the window, fails later in the burst | 0.989 | met at tt and ff_hot, fails at ss_cold and ss_hot |
 | flat_bottom, x Vdd | at most 0.05 | 0.007 | 0.015 | 0.035 | 0.014 | met |
 | rise, ps | at most 250 | 196 | 252 | 232 | 164 | open |
-| fall, ps | at most 250 | 158 | 174 | 202 | 165 | met |
+| fall, ps | at most 250 | 158 | 174 in the window, fails later in the burst | 202 in the window, fails later in the burst | 165 | met at tt and ff_hot, fails at ss_cold and ss_hot |
 | energy, C_L Vdd^2 | at most 0.85 | 1.91 | 1.89 | 1.95 | 1.99 | open |
 | power, mW | at most 3.2 | 3.10 | | | | met |
 | powerdown, uA, logic netlist included | at most 5 | 1.64 | 1.95 | 2.16 | 1.95 | met |
 | wake, ns | at most 200 | 152 | none | none | none | open |
 | reservoir, % | at most 2 | 0.02 | 3.97 | 3.00 | 5.26 | open |
-| offset sigma, 30 samples, mV (extracted) | at most 8 | 7.28 | | | | met |
+| offset sigma, 30 samples, OUT held at 0.8 Vdd (1.44 V), mV (extracted) | at most 8 | 7.28 | | | | met at 1.44 V |
 | model: model against the transistors on energy, % | at most 10 | 7.9 | 9.3 | 1.5 | 9.9 | met |
 | calibration_draws: code from the swept optimum, 1,000 model draws, LSB | at most 1 (stretch) | 5 | 22 | 26 | 5 | unmet |
 | tapered inverter, same load, C_L Vdd^2 | | 1.18 | | | | reference |
@@ -66,7 +72,10 @@ after a run.
 "None" means that no run of good phases followed a wake, so the bench prints the
 record's length plus 1 us (1402 ns). DONE rose 149.4 ns after EN at both wakes at every
 corner. The offset's mean over the 30 samples is 11.8 mV on the extraction (open item
-`comparator_mean_offset`).
+`comparator_mean_offset`). The offset was measured with OUT held at 1.44 V. At about 0.9
+to 1.1 V the holds track slowly (Design failures, "Tracking slow near 1 V whatever the
+size") and the comparator does not decide reliably there, so the figure does not hold at
+mid-rail.
 
 The handset bench at tt (code 14, run mode, C_ER preset) gives rise 180 ps, fall 219 ps,
 top 0.959 Vdd, bottom 0.014 Vdd, a C_ER error of 1.1 %, 1.66 C_L Vdd^2 and 2.68 mW
