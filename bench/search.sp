@@ -78,7 +78,7 @@ let differences = vector(n)
 let k = 0
 while k lt n
   let start = floor((1n + k*2n)/dt)
-  let stop = start + floor(1.8n/dt)
+  let stop = start + floor(2.7n/dt)
   let s3up = 0
   let close = 0
   let release = 0

@@ -213,23 +213,18 @@ xst DS CMPE STB VDD VSS timing_nand2 wn=2 wp=2
 xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
 
 * SEARCH CLAMP WINDOWS
-* In the search the rising edge's release, holds and strobe come after REF has fallen, so
-* the run path's window, which ends with RD3, would leave S1 open. There each clamp is held
-* closed by a latch of its own, set by a pulse at an edge of the hold chain and reset as
-* RD4 or RD3 turns, about 300 ps before the next pulse conducts. Only an edge may set it:
-* at the upper codes DA still stands high from the last rising edge when REF next rises.
-* The clamp path takes about 280 ps, so S1 starts from DA's rise and closes after hold B's
-* switch has opened; S2, after a falling release that no hold samples, starts as Q3
-* rises. Outside the search DA and DB rest low, so the set pulses rest high and each
-* latch is held reset.
-* 1/1 um: set pulses of three stages
-xsr DA Q7 SRB VDD VSS timing_nand2 wn=1 wp=1
-xsf Q3 DB SFB VDD VSS timing_nand2 wn=1 wp=1
-* minimum NANDs, so RD3 and RD4 take 0.84 um more
-xw1 SRB W1B W1 VDD VSS timing_nand2
-xw1b W1 RD4 W1B VDD VSS timing_nand2 wp=1
-xw2 SFB W2B W2 VDD VSS timing_nand2
-xw2b W2 RD3 W2B VDD VSS timing_nand2 wp=1
+* In the search the rising release comes after REF has fallen, and each clamp takes about
+* 270 ps from its pin to its gate. S1 closes from DA, the hold chain's release tap, about
+* 100 ps after the rising release once hold B has opened, and opens from RD3 as in run.
+* S2 closes from Q5 after the falling release and opens from RD4 as in run. Outside the
+* search DA rests low and Q5 high, and CMPE holds W2B high.
+* 0.42/1 um: RD3 and RD4 keep the load that the run timing was set with, since the S3
+* pulse starts from them; CMPE holds RD3N and RD4N still outside the search
+xrd3n RD3 CMPE RD3N VDD VSS timing_nand2 wn=0.42 wp=1
+xrd4n RD4 CMPE RD4N VDD VSS timing_nand2 wn=0.42 wp=1
+* 1/2 um: S1ON falls within about 100 ps of RD3
+xw1b DA RD3N W1B VDD VSS timing_nand2 wn=1 wp=2
+xw2b Q5 RD4N CMPE W2B VDD VSS timing_nand3 wn=1 wp=1
 
 * CLAMP DRIVES
 * Run and wait close the clamp from the line's tap, ahead of REFD. The holding clamp
@@ -269,12 +264,10 @@ cweni ENI VSS 5f
 cwenib ENIB VSS 3f
 cwcb CB VSS 2f
 cwcf CF VSS 1f
-cwsrb SRB VSS 1f
-cwsfb SFB VSS 1f
-cww1 W1 VSS 1f
 cww1b W1B VSS 1f
-cww2 W2 VSS 1f
 cww2b W2B VSS 1f
+cwrd3n RD3N VSS 0.5f
+cwrd4n RD4N VSS 0.5f
 cwda DA VSS 1f
 cwdb DB VSS 1f
 cwds DS VSS 1f
