@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
-.PHONY: build split check test signoff pending handset sweep s3_sweep crossings layout_plots datasheet_plots clean
+.PHONY: build split check test signoff pending handset sweep s3_sweep crossings settled layout_plots datasheet_plots clean
 
 # BUILD
 CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
@@ -118,6 +118,24 @@ crossings: build
 			tail -2 $(CROSSINGS_OUT)/$$bench/$$corner.txt; \
 		done; \
 	done; exit $$status
+
+# CLOCK AT THE CALIBRATED CODES, OUTSIDE CI
+# After make check: the handset bench at each corner's codes from the clock bench, then
+# the table in doc/settled.rst. A run whose rows fail still leaves its figures, so the
+# table step, not the run's exit status, decides.
+SETTLED_VALUES ?= build/signoff/sadrim/spec/values.csv
+SETTLED_OUT ?= build/settled
+
+settled:
+	@set -e; points=$$($(PYTHON) tools/settled_table.py codes $(SETTLED_VALUES)); \
+	mkdir -p $(SETTLED_OUT); \
+	echo "$$points" | while read corner code; do \
+		rm -rf $(SETTLED_OUT)/$${corner}_code$$code; \
+		signoff sim signoff/sadrim.toml handset --corner $$corner --at code=$$code \
+			--out $(SETTLED_OUT)/$${corner}_code$$code > $(SETTLED_OUT)/$${corner}_code$$code.txt 2>&1 || true; \
+		tail -1 $(SETTLED_OUT)/$${corner}_code$$code.txt; \
+	done
+	$(PYTHON) tools/settled_table.py table $(SETTLED_VALUES) $(SETTLED_OUT) --out doc/settled.rst
 
 # LAYOUT PLOTS (doc/, written by tools/plot_layout.py)
 layout_plots: $(DRAWN:%=build/layout/%.gds)

@@ -1,4 +1,4 @@
-sadrim clock bench: wake with C_ER empty, calibration, run, power-down, second wake
+sadrim clock bench: wake from power-down, calibration, run, power-down, second wake
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/timing.spice
 .include circuit/delay_line.spice
@@ -12,7 +12,7 @@ sadrim clock bench: wake with C_ER empty, calibration, run, power-down, second w
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
 
-.param vdd=1.8 toff=216n ton=236n tstop=402n
+.param vdd=1.8 ton1=5n toff=605n ton=625n tstop=1225n
 .options num_threads=1
 
 * SUPPLIES
@@ -26,13 +26,14 @@ vref refs 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
 rref refs ref 50
 
 * WAKE, POWER-DOWN AND SECOND WAKE
-ven ens 0 pwl(0 0 4n 0 4.05n {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
+ven ens 0 pwl(0 0 {ton1} 0 {ton1+50p} {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
 
 * C_ER DISCHARGE IN POWER-DOWN
 * The NMOS stands for the leakage of a long power-down, which takes C_ER to ground. It
-* is closed only while the driver is powered down, after the timing block has taken
-* the enable down, so that the second wake starts from an empty C_ER as the first does.
-vdis diss 0 pwl(0 0 {toff+4n} 0 {toff+4.05n} {vdd} {ton-2n} {vdd} {ton-1.95n} 0)
+* is closed only while the driver is powered down, from the operating point and again
+* after the timing block has taken the enable down, and opens 2 ns before each wake,
+* so that both wakes start from an empty C_ER.
+vdis diss 0 pwl(0 {vdd} {ton1-2n} {vdd} {ton1-1.95n} 0 {toff+4n} 0 {toff+4.05n} {vdd} {ton-2n} {vdd} {ton-1.95n} 0)
 xdis cer diss 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CALIBRATION LOGIC
@@ -84,14 +85,17 @@ rdp dps dp 50
 rdn dns dn 50
 xbank clk dp dn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 slicer_bank
 
-* C_ER and OUT start empty, as after a long power-down
-.ic v(cer)=0 v(out)=0
-.tran 10p {tstop}
+* The waves are written on a 20 ps grid, which times a 140 ps RC edge within 0.2 ps;
+* the step stays at 10 ps.
+.tran 20p {tstop} 0 10p
 
 .control
 set wr_singlescale
 set wr_vecnames
+* seven digits keep the 20 ps grid exact up to 10 us and the levels to a few uV
+set numdgt=6
 run
+set tranplot = $curplot
 * LX RANGE
 let lxhi = vecmax(v(lx))
 let lxlo = vecmin(v(lx))
@@ -172,7 +176,10 @@ let pre14 = (pa + pb - abs(pa - pb))/2
 let pa = (v(xbank.xs15.sp) + v(xbank.xs15.sn) - abs(v(xbank.xs15.sp) - v(xbank.xs15.sn)))/2
 let pb = (v(xbank.xs15.xp) + v(xbank.xs15.xn) - abs(v(xbank.xs15.xp) - v(xbank.xs15.xn)))/2
 let pre15 = (pa + pb - abs(pa - pb))/2
-wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node cer out lx iload en run code4 code3 code2 code1 code0 done dec
+linearize ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node cer out iload en run code4 code3 code2 code1 code0 done
+wrdata wave.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 d ivdd ivdda vdd_node vdda_node cer out iload en run code4 code3 code2 code1 code0 done
+* the device voltages below read every node of the full run
+setplot $tranplot
 .endc
 
 * every device of the IP, written by the build step from the netlists

@@ -32,7 +32,7 @@ def times():
 def trapezoid(time, delay=DELAY, rise_full=RISE_FULL, fall_full=FALL_FULL):
     flat = PERIOD / 2 - (rise_full + fall_full) / 2
     points, levels = [0.0], [0.0]
-    for start in np.arange(delay, END + PERIOD, PERIOD):
+    for start in np.arange(delay, time[-1] + PERIOD, PERIOD):
         points += [start, start + rise_full, start + rise_full + flat, start + rise_full + flat + fall_full]
         levels += [0.0, VDD, VDD, 0.0]
     return np.interp(time, points, levels)
@@ -50,7 +50,7 @@ def dent(time, centre, depth, width=200e-12):
 
 def data(time):
     points, levels = [0.0], [0.05]
-    for cycle in range(int(END / PERIOD) + 1):
+    for cycle in range(int(time[-1] / PERIOD) + 1):
         change = DELAY + cycle * PERIOD + 1.5e-9
         level = 0.05 if PATTERN[(cycle + 1) % len(PATTERN)] else -0.05
         points += [change, change + 20e-12]
@@ -499,6 +499,164 @@ def test_done_that_falls_within_its_wake_fails(tmp_path):
     wave = double_wake_bench(0, 0)
     wave["done"] = steps(wave["time"], [(3e-9, VDD), (6e-9, 0), (13.1e-9, VDD)])
     fails(tmp_path, wave, "--wake")
+
+
+# PER-WAKE WINDOWS
+
+LONG_STEP = 10e-12
+LONG_END = 61e-9
+AFTER_EN = ["--after-en", "4e-9"]
+# en rises at 1.025 ns and 31.025 ns; the first window runs from en + 4 ns to the fall of
+# en at 29.025 ns, 12 cycles, and the second from DONE at 36.525 ns, taken up to 37.025 ns,
+# to 59.025 ns, the last whole cycle of the record, 11 cycles
+WINDOW_CYCLES = (12, 11)
+# rising edges of the bank in each window, counted from the first at 0.625 ns
+WINDOW_PHASES = (range(3, 15), range(18, 29))
+SECOND_WAKE = 30e-9
+
+
+def long_times():
+    return np.arange(0, LONG_END + LONG_STEP / 2, LONG_STEP)
+
+
+def two_wake_bench(done_second=True):
+    time = long_times()
+    wave = bench(time)
+    wave["en"] = steps(time, [(1e-9, VDD), (29e-9, 0), (31e-9, VDD)])
+    wave["run"] = steps(time, [(2e-9, VDD), (28.5e-9, 0), (33e-9, VDD)])
+    done = [(3e-9, VDD), (29.5e-9, 0)] + ([(36.5e-9, VDD)] if done_second else [])
+    wave["done"] = steps(time, done)
+    code_columns(wave, [(3e-9, 19), (29.5e-9, 0), (36.5e-9, 6)])
+    wave["out"] = wave["ck0"].copy()
+    return wave
+
+
+def run_after_en(tmp_path, wave):
+    path = write(tmp_path / "wave.txt", wave)
+    options = measure_clock.arguments(["--wave", str(path), "--vdd", str(VDD), *AFTER_EN])
+    return dict(measure_clock.figures(options))
+
+
+def in_wake(time, number):
+    return time < SECOND_WAKE if number == 1 else time >= SECOND_WAKE
+
+
+def first_phase(number):
+    return WINDOW_PHASES[number - 1][0]
+
+
+# Wake "slow" has a slow fall, the higher supply current, C_ER 15 mV low and two wrong
+# decisions; wake "dented" a slow rise, a sag of the top and a raised bottom on ck5,
+# C_ER 8 mV high and three wrong decisions.
+def faulted_bench(slow, dented):
+    wave = two_wake_bench()
+    time = wave["time"]
+    for k in range(16):
+        delay = DELAY + k * SKEW
+        clock = np.where(in_wake(time, slow), trapezoid(time, delay, fall_full=300e-12), wave[f"ck{k}"])
+        wave[f"ck{k}"] = np.where(in_wake(time, dented), trapezoid(time, delay, rise_full=350e-12), clock)
+
+    # the dented wake's high phase is centred 675 ps after its start, its low phase 1675 ps;
+    # each dent's deepest point lies on a sample
+    start = DELAY + 5 * SKEW + (first_phase(dented) + 5) * PERIOD
+    high, low = (np.round((start + offset) / LONG_STEP) * LONG_STEP for offset in (675e-12, 1675e-12))
+    wave["ck5"] = wave["ck5"] - dent(time, high, 0.10 * VDD) + dent(time, low, 0.04 * VDD)
+
+    for k in range(16):
+        wave[f"pre{k}"] = precharge(time, wave[f"ck{k}"])
+        wave[f"q{k}"] = decisions(time, wave[f"ck{k}"], wave["d"])
+    # wrong decisions outside the windows, in power-down and before the second window
+    flips = {first_phase(slow) + 1, first_phase(slow) + 6, first_phase(dented) + 2, first_phase(dented) + 3,
+             first_phase(dented) + 9, 1, 16, 17}
+    wave["q3"] = decisions(time, wave["ck3"], wave["d"], flip=flips)
+
+    wave["ivdd"] = np.where(in_wake(time, slow), 1.5e-3, 1e-3)
+    wave["cer"] = np.where(in_wake(time, slow), VDD / 2 - 15e-3, VDD / 2 + 8e-3)
+    wave["out"] = wave["ck0"].copy()
+    return wave
+
+
+def test_window_of_each_wake(tmp_path):
+    wave = two_wake_bench()
+    for k in range(16):
+        wave[f"q{k}"] = VDD - wave[f"q{k}"]
+    figures = run_after_en(tmp_path, wave)
+    assert figures["slicer_errors_wake1"] == 16 * WINDOW_CYCLES[0]
+    assert figures["slicer_errors_wake2"] == 16 * WINDOW_CYCLES[1]
+    assert figures["slicer_errors"] == 16 * sum(WINDOW_CYCLES)
+
+
+def test_clean_two_wakes(tmp_path):
+    figures = run_after_en(tmp_path, two_wake_bench())
+    assert figures["slicer_errors"] == 0
+    assert figures["rise_ps"] == pytest.approx(150, abs=0.05)
+    assert figures["fall_ps"] == pytest.approx(120, abs=0.05)
+    assert figures["energy_cv2"] == pytest.approx(1e-3 * VDD * PERIOD / (1e-12 * VDD ** 2), rel=1e-6)
+    assert (figures["code_wake1"], figures["code_wake2"]) == (19, 6)
+    assert figures["done_wake2_ns"] == pytest.approx(5.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("slow, dented", [(1, 2), (2, 1)])
+def test_worse_wake_sets_each_figure(tmp_path, slow, dented):
+    figures = run_after_en(tmp_path, faulted_bench(slow, dented))
+    unit = 1e-12 * VDD ** 2
+    assert figures["rise_ps"] == pytest.approx(210, abs=0.05)
+    assert figures["fall_ps"] == pytest.approx(180, abs=0.05)
+    assert figures["top_frac"] == pytest.approx(0.90, abs=1e-6)
+    assert figures["bottom_frac"] == pytest.approx(0.04, abs=1e-6)
+    assert figures["slicer_errors"] == 5
+    assert figures["energy_cv2"] == pytest.approx(1.5e-3 * VDD * PERIOD / unit, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(1.5 * VDD, rel=1e-6)
+    assert figures["cer_offset_mv"] == pytest.approx(-15, abs=0.01)
+    assert figures["cer_error_pct"] == pytest.approx(15e-3 / (VDD / 2) * 100, abs=1e-3)
+
+    assert figures[f"rise_ps_wake{slow}"] == pytest.approx(150, abs=0.05)
+    assert figures[f"rise_ps_wake{dented}"] == pytest.approx(210, abs=0.05)
+    assert figures[f"fall_ps_wake{slow}"] == pytest.approx(180, abs=0.05)
+    assert figures[f"fall_ps_wake{dented}"] == pytest.approx(120, abs=0.05)
+    assert figures[f"top_frac_wake{slow}"] == pytest.approx(1.0, abs=1e-9)
+    assert figures[f"top_frac_wake{dented}"] == pytest.approx(0.90, abs=1e-6)
+    assert figures[f"slicer_errors_wake{slow}"] == 2
+    assert figures[f"slicer_errors_wake{dented}"] == 3
+    assert figures[f"energy_cv2_wake{dented}"] == pytest.approx(1e-3 * VDD * PERIOD / unit, rel=1e-6)
+    assert figures[f"cer_offset_mv_wake{dented}"] == pytest.approx(8, abs=0.01)
+
+
+def test_wake_without_done_leaves_the_rows_unmeasured(tmp_path, capsys):
+    figures = run_after_en(tmp_path, two_wake_bench(done_second=False))
+    for name in ("slicer_errors", "rise_ps", "top_frac", "energy_cv2", "cer_error_pct", "load_pf"):
+        assert name not in figures
+        assert f"{name}_wake1" in figures
+        assert f"{name}_wake2" not in figures
+    assert "wake_ns" in figures and "code_wake1" in figures and "code_wake2" not in figures
+    assert "wake 2 has no rise of done" in capsys.readouterr().err
+
+
+def test_after_en_needs_the_logic_outputs(tmp_path):
+    wave = two_wake_bench()
+    del wave["done"]
+    path = write(tmp_path / "wave.txt", wave)
+    with pytest.raises(SystemExit) as stopped:
+        measure_clock.main(["--wave", str(path), "--vdd", str(VDD), *AFTER_EN])
+    assert stopped.value.code not in (0, None)
+
+
+def test_after_en_on_a_garbled_file(tmp_path):
+    text = write(tmp_path / "good.txt", two_wake_bench()).read_text().splitlines()
+    text[2000] = text[2000].replace("e", "x", 1)
+    path = tmp_path / "wave.txt"
+    path.write_text("\n".join(text))
+    with pytest.raises(SystemExit) as stopped:
+        measure_clock.main(["--wave", str(path), "--vdd", str(VDD), *AFTER_EN])
+    assert stopped.value.code not in (0, None)
+
+
+def test_after_en_replaces_the_window(tmp_path):
+    path = write(tmp_path / "wave.txt", two_wake_bench())
+    with pytest.raises(SystemExit):
+        measure_clock.arguments(["--wave", str(path), "--vdd", str(VDD), *AFTER_EN, "--start", "5e-9"])
+    with pytest.raises(SystemExit):
+        measure_clock.arguments(["--wave", str(path), "--vdd", str(VDD), "--start", "5e-9"])
 
 
 # BAD INPUT

@@ -413,8 +413,11 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description="Figures of a clock driver bench from its wave table.")
     parser.add_argument("--wave", default=None)
     parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--start", type=float, required=True)
-    parser.add_argument("--stop", type=float, required=True)
+    parser.add_argument("--start", type=float, default=None)
+    parser.add_argument("--stop", type=float, default=None)
+    parser.add_argument("--after-en", type=float, default=None,
+                        help="judge each wake from this long after en rises, or from DONE if later, to its end; "
+                             "replaces --start and --stop and gives the wake figures")
     parser.add_argument("--period", type=float, default=2e-9)
     parser.add_argument("--cload", type=float, default=1e-12)
     parser.add_argument("--wake", action="store_true")
@@ -424,33 +427,33 @@ def arguments(argv):
     run_defaults(parser, options)
     if not (options.vdd > 0 and options.period > 0 and options.cload > 0):
         parser.error("vdd, period and cload must be positive")
+    if options.after_en is None:
+        if options.start is None or options.stop is None:
+            parser.error("give --start and --stop, or --after-en")
+    else:
+        if options.start is not None or options.stop is not None:
+            parser.error("--after-en replaces --start and --stop")
+        if not options.after_en >= 0:
+            parser.error("--after-en must not be negative")
+        options.wake = True
     if options.wake and options.no_reservoir:
         parser.error("the wake figures need cer")
     return options
 
 
-def figures(options):
-    wave = read_wave(options.wave)
-    vdd, period = options.vdd, options.period
-    columns = ["ivdd", "ivdda", "vdd_node", "vdda_node", "d", "iload"] + clock_names() + decision_names()
-    columns += precharge_names()
-    columns += [] if options.no_reservoir else ["cer"]
-    columns += ["en", "run", "out", "done"] + [f"code{bit}" for bit in range(CODE_BITS)] if options.wake else []
-    require(wave, columns)
-    time = wave["time"]
-    window = Window(time, options.start, options.stop, period)
-
-    # A silent clock still counts its missing decisions; the figures that need edges
-    # are then left out, so their rows fail as not measured.
+# One window's figures. A silent clock still counts its missing decisions; the figures
+# that need edges are then left out, so their rows fail as not measured.
+def window_figures(wave, options, window, where=""):
+    time, vdd, period = wave["time"], options.vdd, options.period
     result = [("slicer_errors", slicer_errors(wave, vdd, window))]
     try:
         rise, fall, top, bottom = clock_shape(wave, vdd, window)
-        shape = [("rise_ps", rise * 1e12), ("fall_ps", fall * 1e12), ("top_frac", top), ("bottom_frac", bottom),
-                 ("load_pf", load_capacitance(time, wave["ck0"], wave["iload"], vdd, window) * 1e12)]
+        load = load_capacitance(time, wave["ck0"], wave["iload"], vdd, window)
+        shape = [("rise_ps", rise * 1e12), ("fall_ps", fall * 1e12), ("top_frac", top), ("bottom_frac", bottom)]
     except SilentClock as error:
-        note(f"{error}: rise_ps, fall_ps, top_frac, bottom_frac, load_pf and wake_ns are not measured")
-        shape = None
-    result += shape[:4] if shape else []
+        note(f"{error}{where}: rise_ps, fall_ps, top_frac, bottom_frac and load_pf are not measured")
+        shape, load = [], None
+    result += shape
 
     unit = options.cload * vdd ** 2
     main = energy_per_cycle(time, wave["vdd_node"], wave["ivdd"], window)
@@ -462,28 +465,125 @@ def figures(options):
         offset = reservoir_offset(time, wave["cer"], vdd, window)
         result += [("cer_error_pct", abs(offset) / (vdd / 2) * 100), ("cer_offset_mv", offset * 1e3)]
 
-    if shape:
-        result.append(shape[4])
+    if load is not None:
+        result.append(("load_pf", load * 1e12))
+    return result
+
+
+def wake_times(wave, vdd, period, spans):
+    times = []
+    for number, (start, stop) in enumerate(spans, 1):
+        wake, found = wake_time(wave, vdd, period, start, stop)
+        if not found:
+            note(f"no phase of wake {number} starts a run of good phases to its end; its wake time "
+                 "is the record's length plus 1 us, so that no wake limit can pass")
+        times.append(wake)
+    return [("wake_ns", max(times) * 1e9)] + [(f"wake{number}_ns", wake * 1e9) for number, wake in enumerate(times, 1)]
+
+
+def calibration_figures(wave, vdd, spans):
+    result = []
+    for number, (start, stop) in enumerate(spans, 1):
+        calibrated = calibration(wave, vdd, start, stop)
+        if calibrated is None:
+            note(f"done never rises in wake {number}, so done_wake{number}_ns and code_wake{number} "
+                 "are not measured")
+            continue
+        result += [(f"done_wake{number}_ns", calibrated[0] * 1e9), (f"code_wake{number}", calibrated[1])]
+    return result
+
+
+def columns(options):
+    names = ["ivdd", "ivdda", "vdd_node", "vdda_node", "d", "iload"] + clock_names() + decision_names()
+    names += precharge_names()
+    names += [] if options.no_reservoir else ["cer"]
+    names += ["en", "run", "out", "done"] + [f"code{bit}" for bit in range(CODE_BITS)] if options.wake else []
+    return names
+
+
+def figures(options):
+    wave = read_wave(options.wave)
+    require(wave, columns(options))
+    if options.after_en is not None:
+        return wake_window_figures(wave, options)
+
+    vdd, period = options.vdd, options.period
+    window = Window(wave["time"], options.start, options.stop, period)
+    result = window_figures(wave, options, window)
     if options.wake:
         spans = wakes(wave, vdd)
-        if shape:
-            times = []
-            for number, (start, stop) in enumerate(spans, 1):
-                wake, found = wake_time(wave, vdd, period, start, stop)
-                if not found:
-                    note(f"no phase of wake {number} starts a run of good phases to its end; its wake time "
-                         "is the record's length plus 1 us, so that no wake limit can pass")
-                times.append(wake)
-            result.append(("wake_ns", max(times) * 1e9))
-            result += [(f"wake{number}_ns", wake * 1e9) for number, wake in enumerate(times, 1)]
-        for number, (start, stop) in enumerate(spans, 1):
-            calibrated = calibration(wave, vdd, start, stop)
-            if calibrated is None:
-                note(f"done never rises in wake {number}, so done_wake{number}_ns and code_wake{number} "
-                     "are not measured")
-                continue
-            result += [(f"done_wake{number}_ns", calibrated[0] * 1e9), (f"code_wake{number}", calibrated[1])]
+        if "rise_ps" in dict(result):
+            result += wake_times(wave, vdd, period, spans)
+        else:
+            note("wake_ns is not measured, as the clock is silent in the window")
+        result += calibration_figures(wave, vdd, spans)
         result.append(("out_min_v", lowest_output(wave, vdd)))
+    return result
+
+
+# PER-WAKE WINDOWS
+
+# A wake is judged from the later of its DONE and the wake limit after en, taken up to
+# whole cycles from en, to the last whole cycle before the wake ends. A wake without
+# DONE, or too short for the reservoir mean, has no window.
+def wake_window(wave, vdd, period, after, start, stop):
+    time = wave["time"]
+    _, instants = crossings(time, wave["done"], vdd / 2, True)
+    done = instants[(instants > start) & (instants <= stop)]
+    if not len(done):
+        return None
+    slack = 1e-6
+    begin = start + np.ceil((max(start + after, done[0]) - start) / period - slack) * period
+    cycles = int(np.floor((stop - begin) / period + slack))
+    if cycles < RESERVOIR_CYCLES:
+        return None
+    return Window(time, begin, begin + cycles * period, period)
+
+
+# The worse wake sets each figure: most errors in sum, slowest edges, lowest top,
+# highest bottom, the reservoir farther from Vdd/2. The energy split comes from the
+# wake of the highest total, so that its parts add up.
+WORST = {"rise_ps": max, "fall_ps": max, "top_frac": min, "bottom_frac": max}
+ENERGY = ("energy_cv2", "energy_vdd_cv2", "energy_vdda_cv2", "power_mw")
+RESERVOIR = ("cer_error_pct", "cer_offset_mv")
+
+
+def combine(wakes_measured):
+    result = [("slicer_errors", sum(figures["slicer_errors"] for figures in wakes_measured))]
+    shaped = all("rise_ps" in figures for figures in wakes_measured)
+    if shaped:
+        result += [(name, pick(figures[name] for figures in wakes_measured)) for name, pick in WORST.items()]
+    highest = max(wakes_measured, key=lambda figures: figures["energy_cv2"])
+    result += [(name, highest[name]) for name in ENERGY]
+    farthest = max(wakes_measured, key=lambda figures: figures["cer_error_pct"])
+    result += [(name, farthest[name]) for name in RESERVOIR]
+    if shaped:
+        result.append(("load_pf", float(np.mean([figures["load_pf"] for figures in wakes_measured]))))
+    return result
+
+
+def wake_window_figures(wave, options):
+    vdd, period = options.vdd, options.period
+    spans = wakes(wave, vdd)
+    measured = []
+    for number, (start, stop) in enumerate(spans, 1):
+        window = wake_window(wave, vdd, period, options.after_en, start, stop)
+        if window is None:
+            note(f"wake {number} has no rise of done or fewer than {RESERVOIR_CYCLES} whole cycles after it, "
+                 "so its figures and the rows that take the worse wake are not measured")
+            measured.append(None)
+            continue
+        measured.append(dict(window_figures(wave, options, window, f" of wake {number}")))
+
+    result = []
+    if all(figures is not None for figures in measured):
+        result += combine(measured)
+    for number, figures in enumerate(measured, 1):
+        if figures is not None:
+            result += [(f"{name}_wake{number}", value) for name, value in figures.items()]
+    result += wake_times(wave, vdd, period, spans)
+    result += calibration_figures(wave, vdd, spans)
+    result.append(("out_min_v", lowest_output(wave, vdd)))
     return result
 
 
