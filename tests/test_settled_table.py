@@ -26,9 +26,8 @@ def handset_runs(runs, skip=()):
 
 
 def test_codes_of_each_corner():
-    codes, netlist = settled_table.read_codes(CASES / "values.csv")
+    codes = settled_table.read_codes(CASES / "values.csv")
     assert settled_table.settled_points(codes) == POINTS
-    assert netlist == "layout"
 
 
 def test_codes_listing(capsys):
