@@ -1,10 +1,10 @@
 .subckt sadrim VDD VDDA VSS EN REF CODE4 CODE3 CODE2 CODE1 CODE0 RESEN CMPEN CKCAL DEC RSTN OUT LX CER
-xtim EN REF REFD REFDB TAP RESEN CMPEN REFI REFIB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS timing
+xtim EN REF REFD REFDB TAP RESEN CMPEN REFI REFIB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL CMPOUT DEC VDD VSS timing
 xdl REFI REFIB CODE4 CODE3 CODE2 CODE1 CODE0 ENDL REFD REFDB TAP VDD VSS delay_line
 xs3 OUT LX CER S3ON FW VDD VSS s3_switch
 xcl OUT S1ON S2ON VDD VDD VSS clamp
 xpc CER ENI FAST VDDA VSS precharge
-xcmp OUT HOLDA HOLDB STROBE CMPE DEC VDDA VSS comparator
+xcmp OUT HOLDA HOLDB STROBE CMPE CMPOUT VDDA VSS comparator
 xres CER VSS reservoir
 
 * WIRE ESTIMATES

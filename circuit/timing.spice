@@ -103,7 +103,7 @@ xsi2 Y QBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xsj2 Y QBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_dffr
 
-.subckt timing EN REF REFD REFDB TAP RESEN CMPEN RS RSB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL VDD VSS
+.subckt timing EN REF REFD REFDB TAP RESEN CMPEN RS RSB ENDL ENI RSTN FAST S3ON S1ON S2ON FW HOLDA HOLDB STROBE CMPE CKCAL CMPOUT DEC VDD VSS
 
 * ENABLE RETIMING
 * EN rises into ENI at once, but falls only at a rising edge of REFD, when REF and
@@ -186,10 +186,15 @@ xfwo FWI FW VDD VSS timing_inv wn=2 wp=4
 
 * SEARCH TIMING FROM REFD
 * The chain matches the path from REFD through the switch driver to the release, so
-* its taps track it over corners: A about 50 ps before the release, B after it while OUT
-* stands still, then the strobe. The drawn switch takes about 420 ps from REFD to the
-* release at tt. Hold A's pin comes about 100 ps before the release, since the hold
+* its taps track it over corners: DA about 50 ps before the release, DB after it while
+* OUT stands still, then the strobe. The drawn switch takes about 420 ps from REFD to the
+* release at tt. DA's hold pin comes about 100 ps before the release, since the hold
 * switch inside the comparator opens about 60 ps after its pin.
+* DA drives the comparator's hold B and DB its hold A, and DEC is the comparator's output
+* inverted, so DEC still rises when OUT was rising at the release. A trial on which the
+* StrongARM does not decide leaves its latch as it was, low after power-down: DEC then
+* reads high, too short, which is the side such a trial lies on, since OUT at an early
+* release stands below the NMOS pair's input range at the slow corners.
 * The holds and the strobe end with the delayed REFD, not with R: at the upper codes the
 * release comes after R has fallen, and the StrongARM needs about 300 ps to decide.
 * frozen outside the search
@@ -205,9 +210,9 @@ xq7 DB Q7 VDD VSS timing_inv
 xq8 Q7 DS VDD VSS timing_inv lp=0.18
 * 2/2 um NANDs and 2/4 um outputs: the holds and the strobe take about 15 fF each;
 * each output rests low in power-down
-xha DA CMPE HAB VDD VSS timing_nand2 wn=2 wp=2
+xha DB CMPE HAB VDD VSS timing_nand2 wn=2 wp=2
 xhao HAB HOLDA VDD VSS timing_inv wn=2 wp=4 lp=0.18
-xhb DB CMPE HBB VDD VSS timing_nand2 wn=2 wp=2
+xhb DA CMPE HBB VDD VSS timing_nand2 wn=2 wp=2
 xhbo HBB HOLDB VDD VSS timing_inv wn=2 wp=4 lp=0.18
 xst DS CMPE STB VDD VSS timing_nand2 wn=2 wp=2
 xsto STB STROBE VDD VSS timing_inv wn=2 wp=4 lp=0.18
@@ -244,6 +249,10 @@ xce CF ENIB CE VDD VSS timing_nor2
 * drained C_ER
 xs2 RD4 CE W2B S2ON VDD VSS timing_clamp_fall wn=0.84 wp=2
 
+* DECISION
+* 1/2 um: drives the logic's retiming flip-flop
+xdec CMPOUT DEC VDD VSS timing_inv wn=1 wp=2
+
 * CALIBRATION CLOCK
 * The enable is latched while R is low, so CKCAL never carries a short pulse; it stops
 * in run mode and in power-down. The latch takes RB as its clock's complement, so
@@ -269,6 +278,7 @@ cww2b W2B VSS 1f
 cwrd3n RD3N VSS 0.5f
 cwrd4n RD4N VSS 0.5f
 cwda DA VSS 1f
+cwcmpout CMPOUT VSS 1f
 cwdb DB VSS 1f
 cwds DS VSS 1f
 cws3ond S3OND VSS 1f

@@ -104,10 +104,10 @@ def predict(values, offset):
     ledger = energy.ledger(values)
     curve = 1e3 * energy.search_difference(values)
     code_offset = parameters.code_offset()
-    code = int(calibration.search(curve, offset["offset_mean_mv"], None, code_offset)[0])
+    mean = calibration.decision_offset(offset["offset_mean_mv"])
+    code = int(calibration.search(curve, mean, None, code_offset)[0])
     noise = noise_estimate_mv(values)
-    miss, _ = calibration.misses(curve, ledger["total"], offset["offset_mean_mv"], offset["offset_sigma_mv"], noise,
-                                 code_offset)
+    miss, _ = calibration.misses(curve, ledger["total"], mean, offset["offset_sigma_mv"], noise, code_offset)
     return {"ledger": ledger, "curve": curve, "code": code, "optimum": calibration.optimum(ledger["total"]),
             "miss": miss, "noise": noise, "release": energy.release_error(values, [code])[0]}
 

@@ -30,6 +30,13 @@ def search(difference_mv, offset_mv, noise_mv=None, code_offset=0):
     return np.maximum(code - code_offset, 0)
 
 
+# The comparator's hold A takes OUT at the release and hold B 50 ps before, and the timing
+# block inverts its output, so its offset, measured as B - A, acts on the held difference
+# with its sign reversed.
+def decision_offset(offset_mean_mv):
+    return -offset_mean_mv
+
+
 def optimum(energy):
     return int(np.argmin(np.asarray(energy)))
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import energy, parameters
-from .calibration import noise_estimate_mv
+from .calibration import decision_offset, noise_estimate_mv
 from .energy import ModelError
 
 
@@ -14,7 +14,8 @@ def curve_text(values, offset, source):
     lines = [f"# B - A of the model's free resonance against the code, from {source}",
              "# the noise sigma is an estimate from .noise at the integration-phase operating point"]
     lines += [f"code {code} {difference[code]:.4f}" for code in range(energy.CODES)]
-    lines += [f"offset_mean_mV {offset['offset_mean_mv']:.4f}",
+    lines.append("# the offset as it acts on B - A in the search, the comparator's own with its sign reversed")
+    lines += [f"offset_mean_mV {decision_offset(offset['offset_mean_mv']):.4f}",
               f"offset_sigma_mV {offset['offset_sigma_mv']:.4f}",
               f"noise_sigma_mV {noise_estimate_mv(values):.4f}"]
     return "\n".join(lines) + "\n"

@@ -233,3 +233,11 @@ def test_search_refuses_garbled_or_foreign_parameters(tmp_path):
         result = subprocess.run([sys.executable, "-m", "model.search"] + arguments, cwd=ROOT, capture_output=True,
                                 text=True)
         assert result.returncode != 0
+
+
+def test_decision_offset_reverses_the_comparators_sign():
+    curve = np.linspace(50.0, -50.0, 32)
+    codes = [int(calibration.search(curve, calibration.decision_offset(mean))[0]) for mean in (-20.0, 0.0, 20.0)]
+    assert calibration.decision_offset(11.8) == -11.8
+    assert codes[0] < codes[1] < codes[2]
+    assert codes[1] in (15, 16)
