@@ -2,7 +2,7 @@ delay line bench: delay against code, tap lead, energy and power-down current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/delay_line.spice
 .param vdd=1.8
-.param b0=0 b1=0 b2=0 b3=0 b4=0 clock=1 toff=1
+.param b0=0 b1=0 b2=0 b3=0 b4=0 e0=0 e1=0 e2=0 e3=0 e4=0 tstep=1 clock=1 toff=1
 .options num_threads=1 seed=1
 
 * SUPPLIES
@@ -28,12 +28,13 @@ xen1p enb ensrc vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xen2n en enb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xen2p en enb vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* STATIC CODE LEVELS
-vc0 cs0 0 {b0*vdd}
-vc1 cs1 0 {b1*vdd}
-vc2 cs2 0 {b2*vdd}
-vc3 cs3 0 {b3*vdd}
-vc4 cs4 0 {b4*vdd}
+* CODE LEVELS
+* bits b before tstep and bits e after it, equal in the sweep
+vc0 cs0 0 pwl(0 {b0*vdd} {tstep} {b0*vdd} {tstep+50p} {e0*vdd})
+vc1 cs1 0 pwl(0 {b1*vdd} {tstep} {b1*vdd} {tstep+50p} {e1*vdd})
+vc2 cs2 0 pwl(0 {b2*vdd} {tstep} {b2*vdd} {tstep+50p} {e2*vdd})
+vc3 cs3 0 pwl(0 {b3*vdd} {tstep} {b3*vdd} {tstep+50p} {e3*vdd})
+vc4 cs4 0 pwl(0 {b4*vdd} {tstep} {b4*vdd} {tstep+50p} {e4*vdd})
 rc0 cs0 code0 1k
 rc1 cs1 code1 1k
 rc2 cs2 code2 1k
@@ -71,6 +72,8 @@ let bad = 0
 let ioffua = -1
 let vout_off = -1
 let vtap_off = -1
+let settle_up = -1
+let settle_down = -1
 
 * CODE SWEEP
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -84,6 +87,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam b2 = $&bit2
   alterparam b3 = $&bit3
   alterparam b4 = $&bit4
+  alterparam e0 = $&bit0
+  alterparam e1 = $&bit1
+  alterparam e2 = $&bit2
+  alterparam e3 = $&bit3
+  alterparam e4 = $&bit4
   alterparam clock = 1
   alterparam toff = 1
   reset
@@ -113,7 +121,68 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let {$results}.energy[$code] = -1e12*q*v(vddline)[0]
 end
 
+* CODE STEPS
+* Each step comes exactly 2 ns before a REF edge starts, the step up before a rising edge
+* and the step down before a falling one, and that edge's delay is compared with the
+* sweep's delay at the new code. Both runs stop at 7.6 ns like the sweep, since several
+* other stop times end in a timestep too small at the last point.
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 0
+alterparam e0 = 1
+alterparam e1 = 1
+alterparam e2 = 1
+alterparam e3 = 1
+alterparam e4 = 1
+alterparam tstep = 3n
+reset
+tran 2p 7.6n 0 4p
+let half = 0.5*v(vddline)[0]
+let tin = -1
+let tout = -1
+meas tran tin when v(in)=$&half rise=1 td=5n
+meas tran tout when v(out)=$&half rise=1 td=$&tin
+if tin gt 0 & tout gt tin
+  let {$results}.settle_up = abs(1e12*(tout - tin) - {$results}.rise[31])
+end
+
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam b2 = 1
+alterparam b3 = 1
+alterparam b4 = 1
+alterparam e0 = 0
+alterparam e1 = 0
+alterparam e2 = 0
+alterparam e3 = 0
+alterparam e4 = 0
+alterparam tstep = 4n
+reset
+tran 2p 7.6n 0 4p
+let half = 0.5*v(vddline)[0]
+let tin = -1
+let tout = -1
+meas tran tin when v(in)=$&half fall=1 td=6n
+meas tran tout when v(out)=$&half fall=1 td=$&tin
+if tin gt 0 & tout gt tin
+  let {$results}.settle_down = abs(1e12*(tout - tin) - {$results}.fall[0])
+end
+
 * POWER-DOWN
+* at code 31, as after the sweep
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam b2 = 1
+alterparam b3 = 1
+alterparam b4 = 1
+alterparam e0 = 1
+alterparam e1 = 1
+alterparam e2 = 1
+alterparam e3 = 1
+alterparam e4 = 1
+alterparam tstep = 1
 alterparam clock = 0
 alterparam toff = 10n
 reset
@@ -173,5 +242,12 @@ echo "edge_mismatch_ps = $&mism"
 echo "tap_lead_ps = $&worst_lead"
 echo "energy_pj = $&emax"
 echo "idd_off_ua = $&ioffua"
+if settle_up lt 0 | settle_down lt 0
+  echo "ERROR: an edge after a code step was not found"
+else
+  let settle = max(settle_up, settle_down)
+  echo "code steps: 0 to 31 off by $&settle_up ps, 31 to 0 off by $&settle_down ps"
+  echo "settle_error_ps = $&settle"
+end
 .endc
 .end
