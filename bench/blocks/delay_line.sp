@@ -122,10 +122,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * CODE STEPS
-* Each step comes exactly 2 ns before a REF edge starts, the step up before a rising edge
+* Each step comes exactly 5 ns before a REF edge starts, the step up before a rising edge
 * and the step down before a falling one, and that edge's delay is compared with the
-* sweep's delay at the new code. Both runs stop at 7.6 ns like the sweep, since several
-* other stop times end in a timestep too small at the last point.
+* sweep's delay at the new code. Both runs stop 1.6 ns after the later REF edge, as the
+* sweep does, since other stop times can end in a timestep too small at the last point.
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam b2 = 0
@@ -136,13 +136,13 @@ alterparam e1 = 1
 alterparam e2 = 1
 alterparam e3 = 1
 alterparam e4 = 1
-alterparam tstep = 3n
+alterparam tstep = 4n
 reset
-tran 2p 7.6n 0 4p
+tran 2p 11.6n 0 4p
 let half = 0.5*v(vddline)[0]
 let tin = -1
 let tout = -1
-meas tran tin when v(in)=$&half rise=1 td=5n
+meas tran tin when v(in)=$&half rise=1 td=9n
 meas tran tout when v(out)=$&half rise=1 td=$&tin
 if tin gt 0 & tout gt tin
   let {$results}.settle_up = abs(1e12*(tout - tin) - {$results}.rise[31])
@@ -158,13 +158,13 @@ alterparam e1 = 0
 alterparam e2 = 0
 alterparam e3 = 0
 alterparam e4 = 0
-alterparam tstep = 4n
+alterparam tstep = 5n
 reset
-tran 2p 7.6n 0 4p
+tran 2p 11.6n 0 4p
 let half = 0.5*v(vddline)[0]
 let tin = -1
 let tout = -1
-meas tran tin when v(in)=$&half fall=1 td=6n
+meas tran tin when v(in)=$&half fall=1 td=10n
 meas tran tout when v(out)=$&half fall=1 td=$&tin
 if tin gt 0 & tout gt tin
   let {$results}.settle_down = abs(1e12*(tout - tin) - {$results}.fall[0])
