@@ -148,7 +148,7 @@ clean:
 SPEC := build/signoff/sadrim/spec
 datasheet_plots:
 	$(PYTHON) tools/plot_clock.py $(SPEC)/handset/tt/wave.txt doc/handset_tt.png --start 20e-9 \
-		--title "handset bench, tt, code 14, drawn blocks extracted"
+		--title "handset bench, tt, code 23, drawn blocks extracted"
 	$(PYTHON) tools/plot_wake.py $(SPEC)/clock/tt/wave.txt doc/wake_tt.png --stop 240e-9 \
 		--title "clock bench, tt, first wake, drawn blocks extracted"
 	$(PYTHON) tools/plot_corners.py $(SPEC)/values.csv doc/energy_corners.png \

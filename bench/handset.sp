@@ -11,7 +11,7 @@ sadrim handset bench: whole driver in run mode with a hand-set code
 .include bench/load/slicer.spice
 .include bench/load/slicer_bank.spice
 .include bench/load/logic_buffer.spice
-.param vdd=1.8 code=14
+.param vdd=1.8 code=23
 .options num_threads=1
 
 * SUPPLIES

@@ -16,7 +16,7 @@ from .spice import ROOT, SimulationError
 
 # two simulations at once on the shared machine
 WORKERS = 2
-TIMING_CODE = 14
+TIMING_CODE = 22
 HANDSET_WINDOW = ("10e-9", "28e-9")
 COMPARATOR = re.compile(r"^\.subckt\s+comparator\s+([^\n]*)$(.*?)^\.ends\b[^\n]*$", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sadrim_cal #(
-    parameter int CODE_OFFSET = 4
+    parameter int CODE_OFFSET = 8
 ) (
     input  logic       CKCAL,     // 500 MHz while it runs
     input  logic       RSTN,      // asynchronous, from the timing block

@@ -198,7 +198,7 @@ def test_comparator_is_opened_or_refused():
 
 def test_bank_resistance_and_code_offset(tmp_path):
     assert parameters.bank_resistance() == pytest.approx(16 * 0.24 / 3)
-    assert parameters.code_offset() == 4
+    assert parameters.code_offset() == 8
     (tmp_path / "cal.sv").write_text("module m; endmodule\n")
     with pytest.raises(ModelError):
         parameters.code_offset(tmp_path / "cal.sv")

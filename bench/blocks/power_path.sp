@@ -4,7 +4,8 @@ power path bench: S3 switch and clamps on a lumped load, switch resistance at th
 .include circuit/clamp.spice
 .param vdd=1.8 cload=1p
 * command edges in each 2 ns cycle, from the rising and the falling REF edge, as the
-* timing block gives them at tt and code 14
+* timing block gave them at tt on the earlier, longer line at code 14; the model bench
+* passes its own
 .param rise_s2_open=526p rise_s3_on=664p rise_s3_off=1061p rise_s1_close=753p
 .param fall_s1_open=436p fall_s3_on=554p fall_s3_off=1077p fall_s2_close=906p
 .param edge=40p

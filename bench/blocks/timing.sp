@@ -3,7 +3,7 @@ timing block bench: run-mode edges of the pulse path and the clamps, energy of t
 .include circuit/timing.spice
 .include circuit/delay_line.spice
 .include bench/load/logic_buffer.spice
-.param vdd=1.8 code=14
+.param vdd=1.8 code=22
 .options num_threads=1
 
 * SUPPLIES
@@ -36,7 +36,7 @@ xb8 c0s code0 vddl 0 logic_buffer
 
 * DEVICES UNDER TEST, CONNECTED AS IN THE TOP
 xtim en ref refd refdb tap resen cmpen refi refib endl eni rstn fast s3on s1on s2on fw holda holdb strobe
-+ cmpe ckcal vdd_tim 0 timing
++ cmpe ckcal cmpout dec vdd_tim 0 timing
 xdl refi refib code4 code3 code2 code1 code0 endl refd refdb tap vdd_dl 0 delay_line
 
 * LOADS
@@ -50,6 +50,9 @@ clha holda 0 19f
 clhb holdb 0 19f
 clst strobe 0 19f
 clck ckcal 0 10f
+* the comparator is off in run mode, its output low
+rcmpout cmpout 0 1k
+cldec dec 0 3f
 clrefd refd 0 3f
 clrefdb refdb 0 3f
 cltap tap 0 3f
