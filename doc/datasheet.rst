@@ -81,7 +81,8 @@ Pins
      - digital
      - out
      - 0 / VDD
-     - comparator decision: 1 when OUT was still rising as S3 opened
+     - comparator decision: 1 when OUT was still rising as S3 opened, or when the
+       comparator did not decide
    * - RSTN
      - digital
      - out
@@ -167,31 +168,26 @@ Modes and wake sequence
      - the code stays fixed, the comparator and the freewheel are off, the follower holds
 
 A wake: EN rises; the logic leaves reset, waits twelve logic clocks (48 ns at 250 MHz)
-while CER charges, runs the search, subtracts its code offset of 4, and raises DONE
-about 150 ns after EN (149.4 ns in the clock bench at every corner). CKCAL then stops
+while CER charges, runs the search, subtracts its code offset of 8, and raises DONE
+about 150 ns after EN (150.4 to 150.5 ns in the clock bench at every corner). CKCAL then stops
 until the next wake.
 
 Characterisation
 ----------------
 
-Every figure below comes from the CI run on commit f272555 (``make check``: ``signoff
-run signoff/sadrim.toml``), unless a row names another run. "Extracted" means the
-whole driver with the S3 switch, the clamps and the comparator as their extracted
-layouts (capacitance only) and the timing block, delay line, precharge buffer and
-reservoir on their schematics with junction areas and estimated wire loads; "model"
-means the Python model (``model/``); "RTL" and "flow" are the logic's own views. The
-clock rows come from the clock bench, which wakes with C_ER empty, calibrates through
-the logic in d_cosim, runs, powers down and wakes again. It judges function, flat_top,
-flat_bottom, rise, fall, energy, power and reservoir over 182 to 214 ns, the 32 ns after
-the first wake's DONE. The second wake gives only its wake time and its code. The
-search does not yet find the optimum (open items ``search_timing`` and
-``line_bias_settling``): it ended at code 0 at both wakes at tt and ff_hot, at 10 and 20
-at ss_cold and at 11 and 0 at ss_hot, and the clock rows are judged at those codes. At
-ss_cold and ss_hot a whole-driver run with the logic fails flat_top, fall and function
-later in the burst: the calibration ends on codes at which the top sinks below 0.95 Vdd
-and the fall grows past 250 ps as the line's bias moves on after DONE, and once the bias
-has settled at such a code the clock is lost and the slicers decide wrongly (open item
-``clock_late_in_burst``).
+Every figure below comes from ``signoff run signoff/sadrim.toml`` on commit 1a16355, as
+CI runs it, unless a row names another run. "Extracted" means the whole driver with the
+S3 switch, the clamps and the comparator as their extracted layouts (capacitance only)
+and the timing block, delay line, precharge buffer and reservoir on their schematics
+with junction areas and estimated wire loads; "model" means the Python model
+(``model/``); "RTL" and "flow" are the logic's own views. The clock rows come from the
+clock bench, which starts from the power-down operating point, wakes at 5 ns with C_ER
+empty, calibrates through the logic in d_cosim, runs to 605 ns, powers down with C_ER
+discharged and wakes again at 625 ns to run to 1,225 ns. Function, flat_top,
+flat_bottom, rise, fall, energy, power and reservoir are judged at each wake over every
+cycle from EN + 200 ns to the end of that wake, 400 ns each, and the worse wake counts.
+The search ended at code 31 and the logic set code 23 at both wakes at every corner
+(open item ``search_timing``), so the clock rows are judged at code 23.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +201,7 @@ has settled at such a code the clock is lost and the slicers decide wrongly (ope
      - ff_hot
      - source
      - status
-   * - function_typical: slicer errors, handset bench, code 14
+   * - function_typical: slicer errors, handset bench, code 23
      - 0
      - 0
      -
@@ -216,54 +212,54 @@ has settled at such a code the clock is lost and the slicers decide wrongly (ope
    * - function: slicer errors after the wake
      - 0
      - 0
-     - 0 in the window, fails later in the burst
-     - 0 in the window, fails later in the burst
+     - 0
+     - 0
      - 0
      - extracted
-     - met at tt and ff_hot, fails at ss_cold and ss_hot
+     - met
    * - flat_top, x Vdd
      - >= 0.95
-     - 0.984
-     - 0.975 in the window, fails later in the burst
-     - 0.976 in the window, fails later in the burst
-     - 0.989
+     - 0.964
+     - 0.971
+     - 0.965
+     - 0.968
      - extracted
-     - met at tt and ff_hot, fails at ss_cold and ss_hot
+     - met
    * - flat_bottom, x Vdd
      - <= 0.05
-     - 0.007
-     - 0.015
-     - 0.035
      - 0.014
+     - 0.012
+     - 0.023
+     - 0.023
      - extracted
      - met
    * - rise (20-80 %), ps
      - <= 250
-     - 196
-     - 252
-     - 232
-     - 164
+     - 176
+     - 225
+     - 204
+     - 210
      - extracted
-     - open
+     - met
    * - fall, ps
      - <= 250
-     - 158
-     - 174 in the window, fails later in the burst
-     - 202 in the window, fails later in the burst
-     - 165
+     - 211
+     - 217
+     - 231
+     - 238
      - extracted
-     - met at tt and ff_hot, fails at ss_cold and ss_hot
+     - met
    * - energy, C_L Vdd^2
      - <= 0.85 (stretch 0.6 at tt)
-     - 1.91
-     - 1.89
-     - 1.95
-     - 1.99
+     - 1.67
+     - 1.87
+     - 1.88
+     - 1.65
      - extracted
      - open, out of reach after three attempts
    * - power, mW
      - <= 3.2
-     - 3.10
+     - 2.70
      -
      -
      -
@@ -271,15 +267,15 @@ has settled at such a code the clock is lost and the slicers decide wrongly (ope
      - met
    * - powerdown, uA, logic netlist included
      - <= 5
-     - 1.64
-     - 1.95
-     - 2.16
-     - 1.95
+     - 1.71
+     - 2.04
+     - 2.26
+     - 1.80
      - extracted
      - met
    * - wake, EN to calibrated clock, ns
      - <= 200
-     - 152
+     - 157
      - none
      - none
      - none
@@ -287,10 +283,10 @@ has settled at such a code the clock is lost and the slicers decide wrongly (ope
      - open
    * - reservoir, C_ER against Vdd/2, %
      - <= 2
-     - 0.02
-     - 3.97
-     - 3.00
-     - 5.26
+     - 1.33
+     - 16.8
+     - 12.2
+     - 4.41
      - extracted
      - open
    * - offset sigma, 30 fixed-seed samples, OUT held at 0.8 Vdd (1.44 V), mV
@@ -303,18 +299,18 @@ has settled at such a code the clock is lost and the slicers decide wrongly (ope
      - met at 1.44 V
    * - model: model against transistors on energy, %
      - <= 10
-     - 7.9
-     - 9.3
-     - 1.5
-     - 9.9
+     - 6.0
+     - 0.4
+     - 2.9
+     - 7.3
      - model and extracted
      - met
    * - calibration_draws: calibrated code from the swept optimum, 1,000 draws, LSB
      - <= 1 (stretch)
-     - 5
-     - 22
-     - 26
-     - 5
+     - 6
+     - 10
+     - 20
+     - 6
      - model
      - unmet (stretch)
    * - inverter: tapered inverter at the same load, C_L Vdd^2
@@ -367,14 +363,15 @@ has settled at such a code the clock is lost and the slicers decide wrongly (ope
      - met
 
 "None" means that no run of good phases followed a wake; the bench then prints the
-record's length plus 1 us (1402 ns). DONE rose 149.4 ns after EN at both wakes at every
-corner. The offset's mean is 11.8 mV over the 30 samples (open item
+record's length plus 1 us (2,225 ns). A good phase needs C_ER within 2 % of Vdd/2, which
+it is not at ss_cold, ss_hot and ff_hot (the reservoir row). DONE rose 150.4 to 150.5 ns
+after EN at both wakes at every corner. The offset's mean is 11.8 mV over the 30 samples (open item
 ``comparator_mean_offset``). The offset was measured with OUT held at 1.44 V. At about
 0.9 to 1.1 V the holds track slowly (Design failures, "Tracking slow near 1 V whatever
 the size") and the comparator does not decide reliably there, so the figure does not
 hold at mid-rail.
 
-The project's own rows on the handset bench (tt, code 14, run mode, C_ER preset) and the
+The project's own rows on the handset bench (tt, code 23, run mode, C_ER preset) and the
 clock bench's device rows:
 
 .. list-table::
@@ -389,7 +386,7 @@ clock bench's device rows:
      - status
    * - release_rise, ps from the current zero
      - -24.5 to 24.5
-     - 0.6
+     - -0.6
      -
      -
      -
@@ -403,46 +400,51 @@ clock bench's device rows:
      - met
    * - device_voltage (handset), V
      - <= 1.98
-     - 2.03
+     - 2.06
      -
      -
      -
      - open
    * - junction_bias (handset), V
      - <= 0.3
-     - 0.24
+     - 0.27
      -
      -
      -
      - met
    * - lx_window (handset), V beyond the rails
      - <= 0.3
-     - 0.24
+     - 0.27
      -
      -
      -
      - met
    * - clock_device_voltage, V
      - <= 1.98
-     - 2.16
-     - 2.21
-     - 2.04
-     - 2.22
+     - 2.56
+     - 2.64
+     - 2.41
+     - 2.42
      - open
    * - clock_junction_bias, V
      - <= 0.3
-     - 0.36
-     - 0.50
-     - 0.32
-     - 0.33
+     - 0.94
+     - 0.96
+     - 0.75
+     - 0.85
      - open
    * - clock_lx_window, V beyond the rails
      - <= 0.3
-     - 0.001
-     - 0.50
-     - 0.24
-     - 0.001
+     - 0.94
+     - 0.96
+     - 0.75
+     - 0.85
      - open
+
+At every corner the clock bench's worst device is the freewheel switch (drain to gate
+of xfn, of xfp at ff_hot) and its worst junction the drain of xfp, where LX passes the
+rails. The handset bench at the same code stays within 0.27 V at tt, so the excess
+falls in the wake or the search; it has not been traced in time.
 
 Model
 ~~~~~
@@ -467,47 +469,47 @@ operating point.
      - calibration miss, LSB
      - noise (estimate), mV
    * - tt
-     - 12
-     - 1.592
-     - 1.728
-     - 7.9
-     - 15
-     - 5
+     - 23
+     - 1.568
+     - 1.669
+     - 6.0
+     - 25
+     - 6
      - 0.40
    * - ss_cold
-     - 12
-     - 1.736
-     - 1.915
-     - 9.3
+     - 23
+     - 1.889
+     - 1.881
+     - 0.4
      - 31
-     - 22
+     - 10
      - 0.36
    * - ss_hot
-     - 8
-     - 1.975
-     - 2.004
-     - 1.5
+     - 18
+     - 1.903
+     - 1.960
+     - 2.9
      - 31
-     - 26
+     - 20
      - 0.50
    * - ff_hot
-     - 10
-     - 1.627
-     - 1.805
-     - 9.9
-     - 14
-     - 5
+     - 20
+     - 1.580
+     - 1.705
+     - 7.3
+     - 23
+     - 6
      - 0.45
 
-The model reads low at every corner: its top-up is about 0.1 C_L Vdd^2 below the
-transistors' at tt, unexplained so far. At ss_cold and ss_hot its energy still falls
+The model reads 0.10 C_L Vdd^2 low at tt, 0.06 low at ss_hot and 0.13 low at ff_hot,
+and 0.01 high at ss_cold; the gap is not explained. At ss_cold and ss_hot its energy still falls
 slowly up to code 31, so its optimum sits at the end of the range and the calibration
 miss is large.
 
 Energy ledger
 ~~~~~~~~~~~~~
 
-Each block on its own supply, energy bench, run mode, code 14, extracted, C_L Vdd^2 per
+Each block on its own supply, energy bench, run mode, code 23, extracted, C_L Vdd^2 per
 cycle (goals of the project's configuration, all open):
 
 .. list-table::
@@ -524,9 +526,9 @@ cycle (goals of the project's configuration, all open):
      - 0.349
      - 0.29
    * - top-up through S1
-     - 0.717
+     - 0.728
      - 0.28
-     - 0.961
+     - 0.965
      - 0.35
    * - S1 and S2 gates and pre-drivers
      - 0.229
@@ -534,9 +536,9 @@ cycle (goals of the project's configuration, all open):
      - 0.229
      - 0.13
    * - timing and delay line
-     - 0.329
+     - 0.330
      - 0.05
-     - 0.329
+     - 0.331
      - 0.05
    * - precharge buffer and comparator (VDDA)
      - 0.022
@@ -544,9 +546,9 @@ cycle (goals of the project's configuration, all open):
      - 0.005
      - 0.03
    * - total
-     - 1.65
+     - 1.67
      - 0.77
-     - 1.86
+     - 1.87
      - 0.85
 
 Planted faults
@@ -566,13 +568,13 @@ Planted faults
      - function_typical, 64 errors at tt
    * - line_code_bits (circuit)
      - CODE0 and CODE3 swapped at the line's instance in the top
-     - model, 22.2 % at ff_hot
+     - missed: the model row passes, 0.2 to 8.8 % (listed in the open items)
    * - comparator_pair_gate (layout)
      - one unit of the input pair on the wrong hold
      - LVS of the comparator
    * - search_last_decision (logic)
      - the code offset taken before the last decision
-     - logic_bench, 78 failed checks
+     - logic_bench, 52 failed checks
 
 Drawn blocks
 ------------
@@ -611,25 +613,26 @@ cells and 1,321 um2 with no violation.
 Curves
 ------
 
-Clock at the slicers, handset bench, tt, code 14, extracted (CI run on f272555,
+Clock at the slicers, handset bench, tt, code 23, extracted (sign-off run on 1a16355,
 ``tools/plot_clock.py``):
 
 .. image:: handset_tt.png
 
 Energy and edges against the code, handset bench at tt, extracted (a sweep of codes 4 to
-20 on f272555 outside CI, ``signoff sim signoff/sadrim.toml handset --corner tt --at
+20 on f272555 outside CI, on the delay line before its range was shortened, so its codes
+are not today's, ``signoff sim signoff/sadrim.toml handset --corner tt --at
 code=...``, ``tools/plot_sweep.py``; the energy falls to 1.545 at code 20, where the rise
 reaches 253 ps and the releases are late):
 
 .. image:: energy_code_tt.png
 
-Energy at each corner after calibration against the tapered inverter (CI run on f272555,
-``tools/plot_corners.py``; 1.60 to 1.69 times the inverter's 1.18):
+Energy at each corner after calibration against the tapered inverter (sign-off run on
+1a16355, ``tools/plot_corners.py``; 1.39 to 1.59 times the inverter's 1.18):
 
 .. image:: energy_corners.png
 
-The wake from EN to the calibrated clock, clock bench, tt, first wake (CI run on f272555,
-``tools/plot_wake.py``; the search ends at code 0, see the open items):
+The wake from EN to the calibrated clock, clock bench, tt, first wake (sign-off run on
+1a16355, ``tools/plot_wake.py``; the search ends at code 31 and the logic sets code 23):
 
 .. image:: wake_tt.png
 
@@ -644,9 +647,9 @@ Open items
 
 Every row above marked open, and the design items behind them, stand in
 ``signoff/pending`` with their reasons and best figures; CI prints them last. The main
-ones: the calibration's search timing (the release, holds and strobe come after REF has
-fallen at the search codes) and the line's bias settling, which keep the wake and
-reservoir rows open at three corners; the energy (out of reach after three recorded
-attempts: the drawn switch's late boost and the timing block's cost); device stress
-from LX ringing and in the delay line; the power-down bench's CPU time with the logic on
-the kit's cells, whose netlists carry no junction areas.
+ones: the search's sensor, whose null lies near or past code 31 at every corner, so that
+the code offset alone sets the run code; C_ER's level at the slow corners, which keeps
+the wake and reservoir rows open at three corners; the energy (out of reach after three
+recorded attempts: the drawn switch's late boost and the timing block's cost); device
+stress from LX ringing in the wake or the search; the power-down bench's CPU time with
+the logic on the kit's cells, whose netlists carry no junction areas.

@@ -281,8 +281,8 @@ search or the clock bench (``doc/failures.rst`` names the runs).
        after REF has fallen, so the run path's window (REF high, delayed) never lets S1
        close after the strobe, while the previous edge's strobe tap closed it before S3.
      - serious
-     - In the search each clamp is held by a latch set at an edge of the hold chain and
-       reset as RD4 or RD3 starts the next pulse.
+     - In the search S1 closes from DA and opens from RD3, and S2 closes from Q5 and
+       opens from RD4, through plain gates held still outside the search.
      - search bench at tt over the codes; ``search_timing`` stays open
    * - S2
      - Single-PMOS holds do not conduct while OUT is under about 0.8 V, so hold A keeps
@@ -295,6 +295,12 @@ search or the clock bench (``doc/failures.rst`` names the runs).
        and settles over hundreds of nanoseconds, so each 20 ns search step sees the bias
        of earlier codes.
      - serious
-     - none yet: a bias whose node does not move with the code (code-switched
-       capacitance or current on a fixed bias)
-     - clock bench (the line bias during the search); ``line_bias_settling`` open
+     - The coded reference runs eight times the current through equal units into an
+       eightfold diode stack, so the bias settles within a search step.
+     - settle_error_ps of the delay-line bench; ``line_bias_settling`` open
+   * - S4
+     - The search ended on codes at which the S3 pulse folds at the slow corners, and
+       the clock failed later in the burst.
+     - serious
+     - Code 31 near the old code 20, undecided trials read as too short, code offset 8.
+     - clock bench per wake; ``make settled``

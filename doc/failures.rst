@@ -1354,3 +1354,79 @@ clip at 0, 7; the code offset taken before the last decision 84 (the planted fau
 wait of 11 clocks 1,168; steps of 4 clocks 1,007; CMPEN left high after the search 163;
 RESEN never raised 1,145; the clip written as ``decided <= CODE_OFFSET`` 0, an equivalent
 slip (4 - 4 = 0).
+
+Calibrated codes that fold the S3 pulse later in the burst
+----------------------------------------------------------
+
+A whole-driver run with the logic on 8e5ebef, filed with the fault (ss_cold ends at code 27 at
+both wakes, ss_hot at 24 and 12) met the clock rows in the 32 ns after the first DONE
+and failed them later in the burst, as the line's bias moved on to the new code: at
+ss_hot the top sank from about 0.97 to 0.856 Vdd and the fall grew from 207 to 402 ps.
+The handset bench on 8e5ebef with the bias settled at those codes (``signoff sim`` of
+the handset bench, schematic with the drawn blocks extracted) gave 144 slicer errors at
+ss_cold, code 27, 48 at ss_cold, code 24 (top 0.25 Vdd, fall 861 ps) and a top of
+0.40 Vdd with an 878 ps fall at ss_hot, code 24. The clock bench had not seen it
+because it judged only 182 to 214 ns, and the second wake not at all.
+
+Three causes, each mended on its own:
+
+- The line's bias, fed through 16 units of 261 kOhm with their substrate capacitance,
+  settled over about 1 us, so each 20 ns trial saw the bias of earlier codes.
+- The search's sensor did not tell early from late. At the search codes the rising
+  release comes after REF has fallen, and the clamp latches, set by the hold chain and
+  reset as RD3 or RD4 turned, never let S2 close and let S1 close 200 ps into the
+  falling pulse at the upper codes. At tt, code 18 (old line) S2 never closed and OUT
+  never swung. Where OUT stands below about 0.85 V at the release, which is every early
+  release at ss_hot, the extracted StrongARM does not decide, its latch keeps its last
+  state (low after power-down), and the search ran down to code 0 at the slow corners.
+- The line spanned 473 to 1,012 ps at tt and more at ss, so from about code 20 up its
+  delay neared half a REF period at the slow corners and the rising and falling S3
+  pulses merged (S3 conducting from 1,058 to 2,660 ps at ss_hot, old code 24).
+
+Fixes:
+
+- Clock bench: from the power-down operating point, EN high from 5 to 605 ns and from
+  625 to 1,225 ns, C_ER discharged in between, and every clock row judged per wake from
+  EN + 200 ns to the end of that wake, the worse wake counting. ``make settled`` runs
+  the handset bench at each wake's code with the bias settled.
+- Clamp windows in the search: S1 closes from DA and opens from RD3, S2 closes from Q5
+  and opens from RD4, through plain gates held still outside the search; the run path
+  is unchanged (handset bench at tt, code 14 on the old line, equal to the baseline).
+- Holds swapped and DEC taken from the inverted comparator output, so a trial without a
+  decision reads as too short and the search moves up, never to code 0. The model takes
+  the comparator's offset with its sign reversed.
+- A coded reference at eight times the current into an eightfold diode stack, 31 equal
+  units of 19.58 um and a fixed 44.69 um, so that code 31 lands near the old code 20;
+  the switch gates are fed through 50 kOhm and the VBN decap is gone. The block bench
+  gives 521.6 to 866.1 ps at tt, 680 to 984 ps at ss_cold, 674 to 982 ps at ss_hot and
+  417 to 803 ps at ff_hot, steps at most 19.8 ps, a static current of 13.5 uA at tt and
+  17.6 uA at ff_hot at code 0. The first edge 5 ns after a code step is still 99 to
+  137 ps off (``settle_error_ps``, target 12 ps); at tt it is within 11.5 ps by 13 ns
+  and 2.9 ps by 17 ns, inside the 20 ns step.
+
+Tried and not kept: a stack of starving devices, or of resistors, switched by the code
+on a fixed bias. The long channel's own RC is comparable to the starved ramp, so the
+delay hangs on where the length sits in the stack and the stack keeps memory of earlier
+codes: ``settle_error_ps`` 380 to 696 ps and steps up to 37 ps over the corners and
+crossings (block bench, run folders under /work/runs/line).
+
+Code offset. With the clamp windows and the holds mended, the current zero of the free
+resonance at the release lies at old codes 24 to 28 at tt and 19 to 21 at ff_hot, near
+or past the new line's code 31, and beyond the pulse's valid range at the slow corners,
+so the search ends at or near code 31 and the offset sets the run code. The handset
+bench at tt gave LX 0.306 V beyond the rails at code 22 (junction_bias and lx_window at
+most 0.3 V) and 0.265 V at code 23. At ff_hot, code 24 released the falling edge 29 ps
+late (at most 24.5) and code 23 23.5 ps, fall 237 ps. The offset is 8, so the run code
+is 23 when the search ends at 31 (run folders /work/runs/hn_*).
+
+The sign-off run on 1a16355 (``signoff run signoff/sadrim.toml``, schematic with the
+drawn blocks extracted) ended the search at code 31 and set code 23 at both wakes at
+every corner. Over both wakes the clock bench met function, flat_top, flat_bottom, rise
+and fall at every corner (worst top 0.964 Vdd at tt, worst fall 238 ps at ff_hot), and
+``make settled`` at code 23 gave the same rows with the bias settled ("Clock at the
+calibrated codes").
+C_ER stayed 16.8, 12.2 and 4.4 % off Vdd/2 at ss_cold, ss_hot and ff_hot, so the wake
+row found no run of good phases there. The planted ``line_code_bits`` fault is no longer
+caught: at the model's codes the swapped bits move the energy by less than the model
+row's 10 % (listed in the open items). A second planted swap of CODE4 and CODE0 was
+caught at ff_hot (23.2 %) but cost about 20 CPU-minutes of CI and was not kept.

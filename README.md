@@ -30,38 +30,34 @@ blocks are schematics with junction areas and estimated wire loads.
 
 ## Results
 
-Every figure below is from `signoff run` as CI runs it (`make check`) on commit f272555,
-with the S3 switch, the clamps and the comparator drawn and extracted and the other
-blocks on their schematics. The clock rows come from the clock bench, which wakes with
-C_ER empty, calibrates through the logic, runs, powers down with C_ER discharged and
-wakes again. It judges function, flat_top, flat_bottom, rise, fall, energy, power and
-reservoir over 182 to 214 ns, the 32 ns after the first wake's DONE. The second wake
-gives only its wake time and its code. The search does not yet find the optimum (open items
-`search_timing` and `line_bias_settling`): it ended at code 0 at both wakes at tt and
-ff_hot, at 10 and 20 at ss_cold and at 11 and 0 at ss_hot, so the clock rows are judged
-at those codes. At ss_cold and ss_hot a whole-driver run with the logic fails flat_top,
-fall and function later in the burst: the calibration ends on codes at which the top
-sinks below 0.95 Vdd and the fall grows past 250 ps as the line's bias moves on after
-DONE, and once the bias has settled at such a code the clock is lost and the slicers
-decide wrongly (open item `clock_late_in_burst`). Every corner's figure is in
+Every figure below is from `signoff run signoff/sadrim.toml` on commit 1a16355, as CI
+runs it, with the S3 switch, the clamps and the comparator drawn and extracted and the
+other blocks on their schematics. The clock rows come from the clock bench, which starts
+from the power-down operating point, wakes at 5 ns with C_ER empty, calibrates through
+the logic, runs to 605 ns, powers down with C_ER discharged and wakes again at 625 ns to
+run to 1,225 ns. Function, flat_top, flat_bottom, rise, fall, energy, power and
+reservoir are judged at each wake over every cycle from EN + 200 ns to the end of that
+wake, 400 ns each, and the worse wake counts. The search ended at code 31 and the logic
+set code 23 at both wakes at every corner (open item `search_timing`), so the clock
+rows are judged at code 23. Every corner's figure is in
 `build/signoff/sadrim/spec/values.csv` after a run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical: slicer errors, handset bench, code 14 | 0 | 0 | | | | met |
-| function: slicer errors after the wake | 0 | 0 | 0 in the window, fails later in the burst | 0 in the window, fails later in the burst | 0 | met at tt and ff_hot, fails at ss_cold and ss_hot |
-| flat_top, x Vdd | at least 0.95 | 0.984 | 0.975 in the window, fails later in the burst | 0.976 in the window, fails later in the burst | 0.989 | met at tt and ff_hot, fails at ss_cold and ss_hot |
-| flat_bottom, x Vdd | at most 0.05 | 0.007 | 0.015 | 0.035 | 0.014 | met |
-| rise, ps | at most 250 | 196 | 252 | 232 | 164 | open |
-| fall, ps | at most 250 | 158 | 174 in the window, fails later in the burst | 202 in the window, fails later in the burst | 165 | met at tt and ff_hot, fails at ss_cold and ss_hot |
-| energy, C_L Vdd^2 | at most 0.85 | 1.91 | 1.89 | 1.95 | 1.99 | open |
-| power, mW | at most 3.2 | 3.10 | | | | met |
-| powerdown, uA, logic netlist included | at most 5 | 1.64 | 1.95 | 2.16 | 1.95 | met |
-| wake, ns | at most 200 | 152 | none | none | none | open |
-| reservoir, % | at most 2 | 0.02 | 3.97 | 3.00 | 5.26 | open |
+| function_typical: slicer errors, handset bench, code 23 | 0 | 0 | | | | met |
+| function: slicer errors after the wake | 0 | 0 | 0 | 0 | 0 | met |
+| flat_top, x Vdd | at least 0.95 | 0.964 | 0.971 | 0.965 | 0.968 | met |
+| flat_bottom, x Vdd | at most 0.05 | 0.014 | 0.012 | 0.023 | 0.023 | met |
+| rise, ps | at most 250 | 176 | 225 | 204 | 210 | met |
+| fall, ps | at most 250 | 211 | 217 | 231 | 238 | met |
+| energy, C_L Vdd^2 | at most 0.85 | 1.67 | 1.87 | 1.88 | 1.65 | open |
+| power, mW | at most 3.2 | 2.70 | | | | met |
+| powerdown, uA, logic netlist included | at most 5 | 1.71 | 2.04 | 2.26 | 1.80 | met |
+| wake, ns | at most 200 | 157 | none | none | none | open |
+| reservoir, % | at most 2 | 1.33 | 16.8 | 12.2 | 4.41 | open |
 | offset sigma, 30 samples, OUT held at 0.8 Vdd (1.44 V), mV (extracted) | at most 8 | 7.28 | | | | met at 1.44 V |
-| model: model against the transistors on energy, % | at most 10 | 7.9 | 9.3 | 1.5 | 9.9 | met |
-| calibration_draws: code from the swept optimum, 1,000 model draws, LSB | at most 1 (stretch) | 5 | 22 | 26 | 5 | unmet |
+| model: model against the transistors on energy, % | at most 10 | 6.0 | 0.4 | 2.9 | 7.3 | met |
+| calibration_draws: code from the swept optimum, 1,000 model draws, LSB | at most 1 (stretch) | 6 | 10 | 20 | 6 | unmet |
 | tapered inverter, same load, C_L Vdd^2 | | 1.18 | | | | reference |
 | logic_bench: failed checks of 1,961, RTL on the model's curve | 0 | 0 | | | | met |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | | | met |
@@ -70,46 +66,51 @@ decide wrongly (open item `clock_late_in_burst`). Every corner's figure is in
 | flow_route: route violations | 0 | 0 | | | | met |
 
 "None" means that no run of good phases followed a wake, so the bench prints the
-record's length plus 1 us (1402 ns). DONE rose 149.4 ns after EN at both wakes at every
-corner. The offset's mean over the 30 samples is 11.8 mV on the extraction (open item
+record's length plus 1 us (2,225 ns); a good phase needs C_ER within 2 % of Vdd/2, which
+it is not at ss_cold, ss_hot and ff_hot (the reservoir row). DONE rose 150.4 to 150.5 ns
+after EN at both wakes at every corner. The offset's mean over the 30 samples is 11.8 mV on the extraction (open item
 `comparator_mean_offset`). The offset was measured with OUT held at 1.44 V. At about 0.9
 to 1.1 V the holds track slowly (Design failures, "Tracking slow near 1 V whatever the
 size") and the comparator does not decide reliably there, so the figure does not hold at
 mid-rail.
 
-The handset bench at tt (code 14, run mode, C_ER preset) gives rise 180 ps, fall 219 ps,
-top 0.959 Vdd, bottom 0.014 Vdd, a C_ER error of 1.1 %, 1.66 C_L Vdd^2 and 2.68 mW
-(`signoff sim signoff/sadrim.toml handset --corner tt`). Code 14 is the optimum of that
-bench at tt on the drawn core. Its own rows:
+The handset bench at tt (code 23, run mode, C_ER preset) gives rise 175 ps, fall 211 ps,
+top 0.963 Vdd, bottom 0.013 Vdd, a C_ER error of 1.2 %, 1.67 C_L Vdd^2 and 2.70 mW
+(`signoff sim signoff/sadrim.toml handset --corner tt`). Code 23 is the code that the
+logic sets at every corner when the search ends at code 31. Its own rows:
 
 | row | limit | tt | status |
 |---|---|---|---|
-| release_rise, ps from the current zero | -24.5 to 24.5 | 0.6 | met |
+| release_rise, ps from the current zero | -24.5 to 24.5 | -0.6 | met |
 | release_fall, ps from the current zero | -24.5 to 24.5 | 12.9 | met |
-| device_voltage, V | at most 1.98 | 2.03 | open |
-| junction_bias, V | at most 0.3 | 0.24 | met |
-| lx_window, V | at most 0.3 | 0.24 | met |
+| device_voltage, V | at most 1.98 | 2.06 | open |
+| junction_bias, V | at most 0.3 | 0.27 | met |
+| lx_window, V | at most 0.3 | 0.27 | met |
+
+After the same sign-off run, `make settled` ran the handset bench at code 23 at each
+corner with the line's bias settled: no slicer error, top 0.963 to 0.969 Vdd, rise 175
+to 227 ps and fall 211 to 237 ps (`doc/settled.rst`, "Clock at the calibrated codes").
 
 The clock bench's device rows (at most 1.98 V and 0.3 V through every mode) are open at
-2.04 to 2.22 V and 0.32 to 0.50 V. At tt, ss_hot and ff_hot the worst device is the
-delay line's starved NMOS xs2n (drain to source, and its source junction), which the
-bench names but which has not been traced; at ss_cold it is the freewheel switch while
-LX rings. The LX window is 0.50 V beyond the rails at ss_cold and within 0.24 V at the
-other corners.
+2.41 to 2.64 V and 0.75 to 0.96 V. At every corner the worst device is the freewheel
+switch (drain to gate of xfn, of xfp at ff_hot) and the worst junction the drain of xfp,
+where LX passes the rails by 0.75 to 0.96 V. The handset bench at the same code stays
+within 0.27 V at tt, so the excess falls in the wake or the search; it has not been
+traced in time.
 
 ### Energy ledger
 
-Each block on its own supply, from the energy bench (run mode, code 14 at tt and
+Each block on its own supply, from the energy bench (run mode, code 23 at tt and
 ss_hot, C_L Vdd^2 per cycle, the change of C_ER's stored energy taken off the total):
 
 | block | first cut, tt | schematic, code 8, tt | drawn, tt | budget, tt | drawn, ss_hot | budget, ss_hot |
 |---|---|---|---|---|---|---|
 | S3 switch | 1.36 | 0.254 | 0.359 | 0.28 | 0.349 | 0.29 |
-| top-up through S1 | 0.54 | 0.574 | 0.717 | 0.28 | 0.961 | 0.35 |
+| top-up through S1 | 0.54 | 0.574 | 0.728 | 0.28 | 0.965 | 0.35 |
 | S1 and S2 gates and pre-drivers | 0.19 | 0.144 | 0.229 | 0.13 | 0.229 | 0.13 |
-| timing and delay line | 0.46 | 0.291 | 0.329 | 0.05 | 0.329 | 0.05 |
+| timing and delay line | 0.46 | 0.291 | 0.330 | 0.05 | 0.331 | 0.05 |
 | precharge buffer and comparator (VDDA) | 0.03 | 0.029 | 0.022 | 0.03 | 0.005 | 0.03 |
-| total | 2.57 | 1.29 | 1.65 | 0.77 | 1.86 | 0.85 |
+| total | 2.57 | 1.29 | 1.67 | 0.77 | 1.87 | 0.85 |
 
 The schematic column is the energy bench on d05eea2, before the S3 switch and the clamps were drawn (the comparator extracted, the rest schematic). The drawn
 switch's wiring on its gate and plate costs boost and makes it conduct later, which
@@ -119,7 +120,7 @@ closing clamp must lead the release by 160 to 300 ps and S1 carries a large part
 each edge. The energy row is unmet after the three recorded attempts at ss_hot; each
 attempt and its figures are in `doc/failures.rst`.
 
-![Clock at the slicers, handset bench at tt, code 14](doc/handset_tt.png)
+![Clock at the slicers, handset bench at tt, code 23](doc/handset_tt.png)
 
 ### Drawn blocks
 
@@ -144,22 +145,23 @@ Plots (`make layout_plots`, written by `tools/plot_layout.py`):
 ![Clamp layout](doc/clamp_layout.png)
 ![Comparator layout](doc/comparator_layout.png)
 
-The five planted faults are caught in CI: `ref_gate_polarity` (144 slicer errors at tt),
-`clamp_polarity` (64, the slip drawn in the clamp layout as well), `line_code_bits`
-(CODE0 and CODE3 swapped at the line's instance in the top, caught by the model row,
-22.2 % at ff_hot), `search_last_decision` (the code offset taken before the last
-decision, 78 failed checks of the logic bench) and `comparator_pair_gate` (a unit of the
-input pair on the wrong hold, caught by LVS).
+Four of the five planted faults are caught in CI: `ref_gate_polarity` (144 slicer errors
+at tt), `clamp_polarity` (64, the slip drawn in the clamp layout as well),
+`search_last_decision` (the code offset taken before the last decision, 52 failed checks
+of the logic bench) and `comparator_pair_gate` (a unit of the input pair on the wrong
+hold, caught by LVS). `line_code_bits` (CODE0 and CODE3 swapped at the line's instance in
+the top) is missed: the model row still passes at every corner, 0.2 to 8.8 %, and it
+stands in `signoff/pending` as a listed miss.
 
 The model (`model/`, `python3 -m model.bench`, the `model` bench) runs its block benches
 at each corner (timing and delay line, the power path, the load on OUT, the line's delay
 against code, the precharge buffer, the bank and the comparator's .noise, with the drawn
 blocks extracted), builds a lumped model of the power path from their figures, and
 compares its energy at its own calibrated code with a 30 ns whole-driver run at that code:
-7.9, 9.3, 1.5 and 9.9 % at tt, ss_cold, ss_hot and ff_hot. It reads low everywhere (its
-top-up is about 0.1 below the transistors' at tt). Over 1,000 fixed-seed draws of offset
-and noise its calibrated code lies up to 5, 22, 26 and 5 LSB from its swept optimum (the
-stretch row): at the slow corners its energy still falls at code 31. The comparator's
+6.0, 0.4, 2.9 and 7.3 % at tt, ss_cold, ss_hot and ff_hot, at its codes 23, 23, 18 and
+20. It reads low at tt, ss_hot and ff_hot. Over 1,000 fixed-seed draws of offset and noise its
+calibrated code lies up to 6, 10, 20 and 6 LSB from its swept optimum (the stretch row):
+at the slow corners its energy still falls at code 31. The comparator's
 noise is an estimate from .noise (0.36 to 0.50 mV input-referred).
 
 The calibration logic's reset test, its self-checking bench and its run through the
@@ -194,9 +196,9 @@ The open items, each with its reason, are in `signoff/pending`; CI prints them l
 | S3 switch | `circuit/s3_switch.spice`, `layout/s3_switch.tcl` | bootstrapped NMOS (width a parameter, 24 um) with its boot capacitor (13x the gate), gate drive and bottom-plate sequence, freewheel switch LX to CER |
 | clamps | `circuit/clamp.spice`, `layout/clamp.tcl` | S1 (60 um PMOS, its source on a pin of its own) and S2 (20 um NMOS) with tapered pre-drivers |
 | precharge buffer | `circuit/precharge.spice` | res_high_po divider with replica diodes, push-pull follower on CER, fast mode for the wait |
-| delay line | `circuit/delay_line.spice` | coded res_high_po reference, starved stages for both edges, REFD and the clamp tap |
+| delay line | `circuit/delay_line.spice` | coded res_high_po reference of 31 equal units into an eightfold diode stack (522 to 866 ps at tt), starved stages for both edges, REFD and the clamp tap |
 | comparator | `circuit/comparator.spice`, `layout/comparator.tcl` | two transmission-gate holds on equal MIM capacitors, StrongARM with NMOS inputs, SR latch reset in power-down |
-| timing | `circuit/timing.spice` | EN retiming with a delayed clear, REF gate, S3 pulse, clamp drives, freewheel, holds and strobe, the search's clamp latches, CKCAL |
+| timing | `circuit/timing.spice` | EN retiming with a delayed clear, REF gate, S3 pulse, clamp drives, freewheel, holds and strobe, the search's clamp windows, DEC from the inverted comparator output, CKCAL |
 | reservoir | `circuit/reservoir.spice` | C_ER, eight 1 pF cap_mim_m3_1 units |
 | top | `circuit/sadrim.spice` | the blocks above |
 | calibration | `rtl/sadrim_cal.sv` | wait, five-step binary search of CODE on DEC, code offset, RESEN, CMPEN, DONE |
@@ -214,7 +216,7 @@ The open items, each with its reason, are in `signoff/pending`; CI prints them l
 | RESEN | input | resonant mode; low holds S3 open and puts the follower in its fast mode |
 | CMPEN | input | search mode: comparator and freewheel on, clamps wait for the strobe |
 | CKCAL | output | REF after the enable gate, clock of the calibration logic; stopped in run mode and in power-down |
-| DEC | output | 1 when OUT was still rising as S3 opened |
+| DEC | output | 1 when OUT was still rising as S3 opened, or when the comparator did not decide |
 | RSTN | output | the retimed enable, asynchronous reset of the calibration logic |
 | OUT | output | clock to the slicer bank |
 | LX | analog | inductor pin on the switch side |
@@ -239,7 +241,7 @@ make check          # the project's tests, then signoff run on every configurati
 Other targets: `make test` (the tests alone), `make split` (rewrites the energy bench's
 top after a change of `circuit/sadrim.spice`), `make sweep` (energy and edges against the
 code at typical, in `build/`), `make s3_sweep` (energy against the S3 width at typical,
-in `build/`), `make datasheet_plots` (the datasheet's plots from the last `make check`), `make crossings` (each block's shortest bench at the crossings of the
+in `build/`), `make datasheet_plots` (the datasheet's plots from the last `make check`), `make settled` (the handset bench at each corner's calibrated codes from the last `make check`, table in `doc/settled.rst`), `make crossings` (each block's shortest bench at the crossings of the
 ranges, configuration `bench/crossings.toml`, results in `doc/crossings.rst`). None of
 these is part of CI.
 
