@@ -184,8 +184,10 @@ not counted (open item `powerdown_bench_time`).
 The datasheet is `doc/datasheet.rst`; its plots come from this run
 (`make datasheet_plots` after `make check`) and from a code sweep of the handset bench.
 
-CI on a clean clone of f272555 with an empty HOME: 990 s wall and 101 CPU-minutes on 8
-cores (install 3 s, build 29 s, tests and sign-off 958 s); 189 tests passed.
+CI on a clean clone of a93ec3c with an empty HOME: 2,307 s wall and 207 CPU-minutes on
+8 cores (install 7 s, build 60 s, tests and sign-off 2,240 s); 208 tests passed. The
+clock bench takes about 23 CPU-minutes a corner for its two wakes, so the total sits a
+little above the 200 CPU-minutes aimed at (open item `clock_bench_time`).
 
 The open items, each with its reason, are in `signoff/pending`; CI prints them last.
 
