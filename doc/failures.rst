@@ -1397,12 +1397,13 @@ Fixes:
   the comparator's offset with its sign reversed.
 - A coded reference at eight times the current into an eightfold diode stack, 31 equal
   units of 19.58 um and a fixed 44.69 um, so that code 31 lands near the old code 20;
-  the switch gates are fed through 50 kOhm and the VBN decap is gone. The block bench
-  gives 521.6 to 866.1 ps at tt, 680 to 984 ps at ss_cold, 674 to 982 ps at ss_hot and
-  417 to 803 ps at ff_hot, steps at most 19.8 ps, a static current of 13.5 uA at tt and
-  17.6 uA at ff_hot at code 0. The first edge 5 ns after a code step is still 99 to
-  137 ps off (``settle_error_ps``, target 12 ps); at tt it is within 11.5 ps by 13 ns
-  and 2.9 ps by 17 ns, inside the 20 ns step.
+  the switch gates are fed through 50 kOhm and the VBN decap is gone. The delay-line
+  block bench on the schematic, in the sign-off run on 1a16355, gives 521.6 to 866.1 ps at tt, 680 to 984 ps at ss_cold, 674 to 982 ps at ss_hot and
+  417 to 803 ps at ff_hot and steps of at most 19.6 ps. The first edge 5 ns after a code
+  step is still 99 to 137 ps off (``settle_error_ps``, target 12 ps). On the same bench
+  in run folders under /work/runs/line2 (schematic), the static current is 13.5 uA at tt
+  and 17.6 uA at ff_hot at code 0, and at tt the edge is within 11.5 ps by 13 ns and
+  2.9 ps by 17 ns, inside the 20 ns step.
 
 Tried and not kept: a stack of starving devices, or of resistors, switched by the code
 on a fixed bias. The long channel's own RC is comparable to the starved ramp, so the
@@ -1410,14 +1411,16 @@ delay hangs on where the length sits in the stack and the stack keeps memory of 
 codes: ``settle_error_ps`` 380 to 696 ps and steps up to 37 ps over the corners and
 crossings (block bench, run folders under /work/runs/line).
 
-Code offset. With the clamp windows and the holds mended, the current zero of the free
-resonance at the release lies at old codes 24 to 28 at tt and 19 to 21 at ff_hot, near
-or past the new line's code 31, and beyond the pulse's valid range at the slow corners,
-so the search ends at or near code 31 and the offset sets the run code. The handset
-bench at tt gave LX 0.306 V beyond the rails at code 22 (junction_bias and lx_window at
-most 0.3 V) and 0.265 V at code 23. At ff_hot, code 24 released the falling edge 29 ps
-late (at most 24.5) and code 23 23.5 ps, fall 237 ps. The offset is 8, so the run code
-is 23 when the search ends at 31 (run folders /work/runs/hn_*).
+Code offset. With the clamp windows and the holds mended, the search bench on the old
+line (run folders /work/runs/s6_* to s8_*, drawn blocks extracted) put the current zero
+of the free resonance at the release at old codes 24 to 28 at tt and 19 to 21 at
+ff_hot, near or past the new line's code 31, and beyond the pulse's valid range at the
+slow corners, so the search ends at or near code 31 and the offset sets the run code.
+The handset bench on the new line (drawn blocks extracted) gave LX 0.306 V beyond the
+rails at tt, code 22 (junction_bias and lx_window at most 0.3 V; run folder
+/work/runs/e2h_tt_22) and 0.265 V at code 23. At ff_hot, code 24 released the falling
+edge 29 ps late (at most 24.5) and code 23 23.5 ps, fall 237 ps (run folders
+/work/runs/hn_*). The offset is 8, so the run code is 23 when the search ends at 31.
 
 The sign-off run on 1a16355 (``signoff run signoff/sadrim.toml``, schematic with the
 drawn blocks extracted) ended the search at code 31 and set code 23 at both wakes at

@@ -88,7 +88,8 @@ logic sets at every corner when the search ends at code 31. Its own rows:
 | lx_window, V | at most 0.3 | 0.27 | met |
 
 After the same sign-off run, `make settled` ran the handset bench at code 23 at each
-corner with the line's bias settled: no slicer error, top 0.963 to 0.969 Vdd, rise 175
+corner with the line's bias settled (drawn blocks extracted, the others on their
+schematics): no slicer error, top 0.963 to 0.969 Vdd, rise 175
 to 227 ps and fall 211 to 237 ps (`doc/settled.rst`, "Clock at the calibrated codes").
 
 The clock bench's device rows (at most 1.98 V and 0.3 V through every mode) are open at
