@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES ?= 0,2,4,6,8,10,12,16
 
-.PHONY: build split check test signoff pending handset sweep s3_sweep crossings settled layout_plots datasheet_plots clean
+.PHONY: build split check test signoff pending handset sweep s3_sweep crossings settled crossings_clock layout_plots datasheet_plots clean
 
 # BUILD
 CELLS := timing delay_line s3_switch clamp precharge comparator reservoir
@@ -125,17 +125,38 @@ crossings: build
 # table step, not the run's exit status, decides.
 SETTLED_VALUES ?= build/signoff/sadrim/spec/values.csv
 SETTLED_OUT ?= build/settled
+SETTLED_CONFIG ?= signoff/sadrim.toml
+SETTLED_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+SETTLED_DOC ?= doc/settled.rst
+SETTLED_TEXT ?=
 
 settled:
-	@set -e; points=$$($(PYTHON) tools/settled_table.py codes $(SETTLED_VALUES)); \
+	@set -e; points=$$($(PYTHON) tools/settled_table.py codes $(SETTLED_VALUES) --corners $(SETTLED_CORNERS)); \
 	mkdir -p $(SETTLED_OUT); \
 	echo "$$points" | while read corner code; do \
 		rm -rf $(SETTLED_OUT)/$${corner}_code$$code; \
-		signoff sim signoff/sadrim.toml handset --corner $$corner --at code=$$code \
+		signoff sim $(SETTLED_CONFIG) handset --corner $$corner --at code=$$code \
 			--out $(SETTLED_OUT)/$${corner}_code$$code > $(SETTLED_OUT)/$${corner}_code$$code.txt 2>&1 || true; \
 		tail -1 $(SETTLED_OUT)/$${corner}_code$$code.txt; \
 	done
-	$(PYTHON) tools/settled_table.py table $(SETTLED_VALUES) $(SETTLED_OUT) --out doc/settled.rst
+	$(PYTHON) tools/settled_table.py table $(SETTLED_VALUES) $(SETTLED_OUT) --out $(SETTLED_DOC) \
+		--corners $(SETTLED_CORNERS) --config $(SETTLED_CONFIG) $(SETTLED_TEXT)
+
+# CALIBRATED CLOCK AT THE CROSSINGS, OUTSIDE CI
+# The clock bench at the crossings of supply and temperature where the S3 pulse releases
+# latest, about 25 CPU-minutes a corner on two cores, then the handset bench at the codes
+# that the logic set there, into doc/crossings_clock.rst. The clock run's own rows are in
+# build/crossings_clock.txt.
+CROSSING_CLOCK_CORNERS ?= ff_hot_lowv,tt_hot_lowv
+
+crossings_clock: build
+	signoff sim bench/crossings.toml clock --corner $(CROSSING_CLOCK_CORNERS) -j 2 \
+		--out build/crossings_clock > build/crossings_clock.txt 2>&1 || true
+	tail -3 build/crossings_clock.txt
+	$(MAKE) settled SETTLED_CONFIG=bench/crossings.toml SETTLED_CORNERS=$(CROSSING_CLOCK_CORNERS) \
+		SETTLED_VALUES=build/crossings_clock/spec/values.csv SETTLED_OUT=build/crossings_settled \
+		SETTLED_DOC=doc/crossings_clock.rst \
+		SETTLED_TEXT='--title "Calibrated clock at the crossings" --source "the clock run of make crossings_clock"'
 
 # LAYOUT PLOTS (doc/, written by tools/plot_layout.py)
 layout_plots: $(DRAWN:%=build/layout/%.gds)

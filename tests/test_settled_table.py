@@ -71,3 +71,32 @@ def test_missing_run_fails(tmp_path):
     out = tmp_path / "settled.rst"
     assert settled_table.main(["table", str(CASES / "values.csv"), str(tmp_path / "runs"), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_other_corners(tmp_path, capsys):
+    values = str(CASES / "values_crossings.csv")
+    assert settled_table.main(["codes", values, "--corners", "ff_hot_lowv,tt_hot_lowv"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["ff_hot_lowv 19", "ff_hot_lowv 23", "tt_hot_lowv 21"]
+    # the four sign-off corners are the default, and this file has none of them
+    assert settled_table.main(["codes", values]) == 1
+    assert settled_table.main(["codes", values, "--corners", "ff_hot_lowv,ss_cold"]) == 1
+
+
+def test_other_corners_table(tmp_path):
+    runs = tmp_path / "runs"
+    for index, (corner, code) in enumerate([("ff_hot_lowv", 19), ("ff_hot_lowv", 23), ("tt_hot_lowv", 21)]):
+        folder = runs / f"{corner}_code{code}" / "spec" / "handset" / f"{corner}_code_{code}.0"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"slicer_errors = 0\nfall_ps = {262 - 30 * index}\ntop_frac = 0.9499\n")
+    out = tmp_path / "crossings.rst"
+    assert settled_table.main(["table", str(CASES / "values_crossings.csv"), str(runs), "--out", str(out),
+                               "--corners", "ff_hot_lowv,tt_hot_lowv", "--config", "bench/crossings.toml",
+                               "--title", "Clock at the crossings", "--source", "the clock run"]) == 0
+    text = out.read_text()
+    assert "\nClock at the crossings\n======================\n" in text
+    assert "signoff sim bench/crossings.toml handset" in text
+    assert "ended on in the clock run." in text
+    assert "   * - ff_hot_lowv\n     - 23\n     - 1\n     - 0\n     - 0.950\n     - not measured\n" \
+           "     - not measured\n     - 232\n" in text
+    assert "   * - ff_hot_lowv\n     - 19\n     - 2\n     - 0\n     - 0.950\n     - not measured\n" \
+           "     - not measured\n     - 262\n" in text
