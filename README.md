@@ -65,6 +65,15 @@ rows are judged at code 23. Every corner's figure is in
 | flow_hold: worst hold slack, ns | at least 0 | 0.043 | | | | met |
 | flow_route: route violations | 0 | 0 | | | | met |
 
+The clock rows are met at these four corners but not over the whole operating range: at
+1.71 V and 85 C, fall and flat top fail with ff and with tt transistors at code 23, the
+code that the logic sets whenever the search ends at code 31 (open item
+`clock_low_supply_hot`). The handset bench at code 23 with the drawn blocks extracted
+(`signoff sim bench/crossings.toml handset --corner CORNER --at code=23` on commit
+0ba1361) gives a fall of 263 ps and a top of 0.947 Vdd with ff transistors and low
+resistors and capacitors, and a fall of 254 ps and a top of 0.946 Vdd with tt
+transistors.
+
 "None" means that no run of good phases followed a wake, so the bench prints the
 record's length plus 1 us (2,225 ns); a good phase needs C_ER within 2 % of Vdd/2, which
 it is not at ss_cold, ss_hot and ff_hot (the reservoir row). DONE rose 150.4 to 150.5 ns
