@@ -304,3 +304,9 @@ search or the clock bench (``doc/failures.rst`` names the runs).
      - serious
      - Code 31 near the old code 20, undecided trials read as too short, code offset 8.
      - clock bench per wake; ``make settled``
+   * - S5
+     - At 1.71 V and 85 C, code 23 releases S3 about 30 ps late with ff and tt
+       transistors; fall and flat top fail.
+     - serious
+     - Not mended: three sensor attempts missed (Design failures).
+     - ``make crossings_clock``; open item ``clock_low_supply_hot``
