@@ -72,7 +72,10 @@ code that the logic sets whenever the search ends at code 31 (open item
 (`signoff sim bench/crossings.toml handset --corner CORNER --at code=23` on commit
 0ba1361) gives a fall of 263 ps and a top of 0.947 Vdd with ff transistors and low
 resistors and capacitors, and a fall of 254 ps and a top of 0.946 Vdd with tt
-transistors.
+transistors. The clock bench there (`make crossings_clock` on 60d3d6c, the same blocks)
+ended the search at code 31 and set code 23 at both wakes, with a fall of 264 ps and a
+top of 0.947 Vdd with ff transistors and a fall of 253 ps and a top of 0.947 Vdd with
+tt; its handset runs are in "Calibrated clock at the crossings".
 
 "None" means that no run of good phases followed a wake, so the bench prints the
 record's length plus 1 us (2,225 ns); a good phase needs C_ER within 2 % of Vdd/2, which
@@ -254,7 +257,7 @@ Other targets: `make test` (the tests alone), `make split` (rewrites the energy 
 top after a change of `circuit/sadrim.spice`), `make sweep` (energy and edges against the
 code at typical, in `build/`), `make s3_sweep` (energy against the S3 width at typical,
 in `build/`), `make datasheet_plots` (the datasheet's plots from the last `make check`), `make settled` (the handset bench at each corner's calibrated codes from the last `make check`, table in `doc/settled.rst`), `make crossings` (each block's shortest bench at the crossings of the
-ranges, configuration `bench/crossings.toml`, results in `doc/crossings.rst`). None of
+ranges, configuration `bench/crossings.toml`, results in `doc/crossings.rst`), `make crossings_clock` (the clock bench at ff and tt, 1.71 V, 85 C, then the handset bench at the codes that the logic set there, table in `doc/crossings_clock.rst`). None of
 these is part of CI.
 
 ## Layout of the repository
