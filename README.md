@@ -197,10 +197,12 @@ not counted (open item `powerdown_bench_time`).
 The datasheet is `doc/datasheet.rst`; its plots come from this run
 (`make datasheet_plots` after `make check`) and from a code sweep of the handset bench.
 
-CI on a clean clone of a93ec3c with an empty HOME: 2,307 s wall and 207 CPU-minutes on
-8 cores (install 7 s, build 60 s, tests and sign-off 2,240 s); 208 tests passed. The
-clock bench takes about 23 CPU-minutes a corner for its two wakes, so the total sits a
-little above the 200 CPU-minutes aimed at (open item `clock_bench_time`).
+CI on a clean clone of 8540191 with an empty HOME: 2,943 s wall and 265 CPU-minutes on 8
+cores (install 6 s, build 71 s, tests and sign-off 2,866 s); 210 tests passed. That is
+over the 200 CPU-minutes aimed at, and at about 133 minutes on 2 cores over CI's 120;
+the clock bench's two wakes at four corners are the bulk (open item `clock_bench_time`).
+The same benches and circuits took 207 CPU-minutes and 2,307 s on a93ec3c in an earlier
+session.
 
 The open items, each with its reason, are in `signoff/pending`; CI prints them last.
 
