@@ -143,10 +143,10 @@ settled:
 		--corners $(SETTLED_CORNERS) --config $(SETTLED_CONFIG) $(SETTLED_TEXT)
 
 # CALIBRATED CLOCK AT THE CROSSINGS, OUTSIDE CI
-# The clock bench at the crossings of supply and temperature where the S3 pulse releases
-# latest, about 25 CPU-minutes a corner on two cores, then the handset bench at the codes
-# that the logic set there, into doc/crossings_clock.rst. The clock run's own rows are in
-# build/crossings_clock.txt.
+# The clock bench at ff and tt, 1.71 V, 85 C, where code 23 released S3 20 to 39 ps after
+# the current zeros on the handset bench, about 45 minutes on one core a corner (both
+# side by side on 60d3d6c), then the handset bench at the codes that the logic set there,
+# into doc/crossings_clock.rst. The clock run's own rows are in build/crossings_clock.txt.
 CROSSING_CLOCK_CORNERS ?= ff_hot_lowv,tt_hot_lowv
 
 crossings_clock: build

@@ -369,10 +369,11 @@ code that the logic sets whenever the search ends at code 31 (open item
 (``signoff sim bench/crossings.toml handset --corner CORNER --at code=23`` on commit
 0ba1361) gives a fall of 263 ps and a top of 0.947 Vdd with ff transistors and low
 resistors and capacitors, and a fall of 254 ps and a top of 0.946 Vdd with tt
-transistors. The clock bench there (``make crossings_clock`` on 60d3d6c, the same
-blocks) ended the search at code 31 and set code 23 at both wakes, with a fall of 264 ps
-and a top of 0.947 Vdd with ff transistors and a fall of 253 ps and a top of 0.947 Vdd
-with tt; its handset runs are in "Calibrated clock at the crossings".
+transistors. The clock bench there (``make crossings_clock`` on 60d3d6c, drawn blocks
+extracted, the rest on their schematics) ended the search at code 31 and set code 23 at
+both wakes, with a fall of 264 ps and a top of 0.947 Vdd with ff transistors and a fall
+of 253 ps and a top of 0.947 Vdd with tt; its handset runs are in "Calibrated clock at
+the crossings".
 
 "None" means that no run of good phases followed a wake; the bench then prints the
 record's length plus 1 us (2,225 ns). A good phase needs C_ER within 2 % of Vdd/2, which

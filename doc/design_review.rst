@@ -305,7 +305,7 @@ search or the clock bench (``doc/failures.rst`` names the runs).
      - Code 31 near the old code 20, undecided trials read as too short, code offset 8.
      - clock bench per wake; ``make settled``
    * - S5
-     - At 1.71 V and 85 C, code 23 releases S3 about 30 ps late with ff and tt
+     - At 1.71 V and 85 C, code 23 releases S3 20 to 39 ps late with ff and tt
        transistors; fall and flat top fail.
      - serious
      - Not mended: three sensor attempts missed (Design failures).

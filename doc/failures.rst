@@ -1445,23 +1445,24 @@ Run code 23 late at 1.71 V and 85 C
   /work/runs/x23) released 39 and 38 ps after the current zeros with ff transistors (top
   0.947 Vdd, fall 263 ps) and 36 and 20 ps after with tt (top 0.946 Vdd, fall 254 ps).
 - Sensor as it stands. Search bench (``signoff sim signoff/sadrim.toml search``, one
-  trial a REF period at a fixed code): on the schematic, B - A is +2.2 mV at code 23
-  and +42 mV at 31 at ff, 1.71 V, 85 C, so the free null lies near code 22 there,
-  against about code 34 at tt (line lengthened in the search by 8 units of its
-  reference: -12.7 mV at 31, +18.0 mV at 31 + 8) and past 31 + 8 at ss_cold (-20 mV);
-  at ss_hot the StrongARM did not decide (DEC 1 with +15 and +54 mV). The null on the
-  schematic lies about 2.5 codes above the run code (from the handset bench, drawn
-  blocks extracted) at ff, 1.71 V, 85 C and 11 at tt, so no constant offset serves
-  both. With the drawn blocks extracted, at tt, 1.71 V,
-  85 C both holds came before the release (22 and 128 ps at code 31) and every trial
-  read as too short (-81, -55 and -26 mV at codes 23, 27 and 31); at ff, 1.71 V, 85 C
-  -87 and -58 mV at codes 20 and 23 (run folders /work/runs/s1 to s3).
+  trial a REF period at a fixed code): on the schematic, B - A is +2.2 mV at code 23 and
+  +42 mV at 31 at ff, 1.71 V, 85 C, so the free null lies near code 22 there, against
+  about code 34 at tt (line lengthened in the search by 8 units of its reference: -12.7
+  mV at 31, +18.0 mV at 31 + 8) and past 31 + 8 at ss_cold (-20 mV); at ss_hot the
+  StrongARM did not decide (DEC 1 with +15 and +54 mV). The null on the schematic lies
+  about 2.5 codes above the run code (from the handset bench, drawn blocks extracted) at
+  ff, 1.71 V, 85 C and 11 at tt, so no constant offset serves both. With the drawn
+  blocks extracted, at tt, 1.71 V, 85 C both holds came before the release (22 and 128
+  ps at code 31) and every trial read as too short (-81, -55 and -26 mV at codes 23, 27
+  and 31); at ff, 1.71 V, 85 C -87 and -58 mV at codes 20 and 23 (run folders
+  /work/runs/s1 to s3).
 
 Three attempts, none kept:
 
 - Search range lengthened by a search-only part of the line's reference string, with
   the sensor as it stands (the runs above): the null came inside the range at tt but
-  not at ss_cold, and its distance from the run code moved by 8 codes over the corners.
+  not at ss_cold, and its distance from the run code moved by about 8 codes over the
+  corners.
 - The comparator on LX in place of OUT, the clamps in their run timing through the
   search (schematic, tt): B - A +415, +537 and +592 mV at codes 19, 23 and 27, DEC 0
   throughout. Once S3 opens LX rings toward C_ER, which swamps the step of the residual
@@ -1475,8 +1476,8 @@ Three attempts, none kept:
   more stages in the hold chain put the holds 14 to 72 ps before the release, as the
   release moved against REFD with code and corner, and the nulls at about code 29 at
   tt, 25.5 at ff_hot, 21.4 at ff, 1.71 V, 85 C, 19.9 at tt, 1.71 V, 85 C, 22.9 at
-  ss_hot and past 31 at ss_cold, against run codes near 23, 23, 20, 20, 23 and 23
-  (codes 15 and 31 at each, run folders /work/runs/a3, a3x, a4 and a5). A pair of
+  ss_hot and past 31 at ss_cold, against about 20 at the two 1.71 V, 85 C crossings and
+  23 at the sign-off corners, where code 23 meets the clock rows (codes 15 and 31 at each, run folders /work/runs/a3, a3x, a4 and a5). A pair of
   2 um replica switches on S3's gate into the split comparator (schematic) put the
   nulls near code 32 at tt and 24 at ff, 1.71 V, 85 C: the replicas and the holds
   average LX - OUT over about 100 ps (run folder /work/runs/a6). Holds opened from
@@ -1484,5 +1485,5 @@ Three attempts, none kept:
   release over tt, ss_hot and ff, 1.71 V, 85 C, where LX had begun to ring (run folder
   /work/runs/a7).
 - Left open: a sampling instant tied to S3's own turn-off within about 10 ps at every
-  corner and code, which the hold chain from REFD does not give; the run code stays 23
+  corner and code, which neither the hold chain from REFD nor one from S3ON gives; the run code stays 23
   at every corner (open items ``clock_low_supply_hot`` and ``search_timing``).
