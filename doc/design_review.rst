@@ -308,5 +308,5 @@ search or the clock bench (``doc/failures.rst`` names the runs).
      - At 1.71 V and 85 C, code 23 releases S3 20 to 39 ps late with ff and tt
        transistors; fall and flat top fail.
      - serious
-     - Not mended: three sensor attempts missed (Design failures).
+     - Not mended: four sensor attempts missed (Design failures).
      - ``make crossings_clock``; open item ``clock_low_supply_hot``

@@ -1444,6 +1444,9 @@ Run code 23 late at 1.71 V and 85 C
   handset --at code=23`` on 0ba1361, drawn blocks extracted, run folders
   /work/runs/x23) released 39 and 38 ps after the current zeros with ff transistors (top
   0.947 Vdd, fall 263 ps) and 36 and 20 ps after with tt (top 0.946 Vdd, fall 254 ps).
+  The same bench on cf1138f (run folders /work/runs/w1) met every clock row at codes 17
+  to 21 with ff transistors and 16 to 21 with tt, the lowest codes run; code 22 missed the
+  fall (253 ps) with ff and the top (0.9497 Vdd) with tt.
 - Sensor as it stands. Search bench (``signoff sim signoff/sadrim.toml search``, one
   trial a REF period at a fixed code): on the schematic, B - A is +2.2 mV at code 23 and
   +42 mV at 31 at ff, 1.71 V, 85 C, so the free null lies near code 22 there, against
@@ -1457,7 +1460,7 @@ Run code 23 late at 1.71 V and 85 C
   and 31); at ff, 1.71 V, 85 C -87 and -58 mV at codes 20 and 23 (run folders
   /work/runs/s1 to s3).
 
-Three attempts, none kept:
+Four attempts, none kept:
 
 - Search range lengthened by a search-only part of the line's reference string, with
   the sensor as it stands (the runs above): the null came inside the range at tt but
@@ -1484,6 +1487,34 @@ Three attempts, none kept:
   S3ON's fall in place of DA (split comparator, extracted) came 30 to 112 ps after the
   release over tt, ss_hot and ff, 1.71 V, 85 C, where LX had begun to ring (run folder
   /work/runs/a7).
-- Left open: a sampling instant tied to S3's own turn-off within about 10 ps at every
-  corner and code, which neither the hold chain from REFD nor one from S3ON gives; the run code stays 23
+- Samplers tied to S3's own turn-off (schematic, search bench, one trial a REF period, on
+  cf1138f with a scratch change kept outside the repository; run folders /work/runs/b1):
+  the comparator's inputs split as in the third attempt, the clamps in their run timing,
+  and two samplers in the switch in front of the comparator's holds, SA on LX and SB on
+  OUT.
+
+  - NMOS samplers of 3 um on S3's gate: B - A -90, -56 and -15 mV at codes 20, 24 and
+    28 at tt, DEC 1 throughout. S3 opens as a source follower: at code 24 the gate
+    stood 0.6 to 0.8 V above LX while LX fell after the release, so the sampler on LX
+    conducted as S3 did, and SA fell 0.14 V in the 100 ps after the release.
+  - PMOS samplers of 40 um on a node HS, a NAND of ON, X and the search enable beside the
+    one that makes HOLD, so that HS rises with HOLD as the turn-off starts. With the
+    comparator's holds bypassed, OUT - LX at HS's mid-rise was -33, +7, +51 and +89 mV
+    at codes 18, 21, 24 and 27 at tt. At ff, 1.71 V, 85 C it was -27, +26, +67 and
+    +89 mV at codes 14, 17, 20 and 23. The quantity's null moved from about code 20.5 to
+    15.5, in the direction the run code needs. The held SB - SA, however, was -269 to
+    -55 mV at tt and -218 to -24 mV at ff, 1.71 V, 85 C, with no null. A PMOS sampler
+    conducts only once its input passes the level held from the falling edge, so SB
+    took up OUT's 8 mV/ps ramp late and lagged it by 0.08 to 0.3 V at HS, while HS's
+    rise through the samplers' gates lifted SA up to 50 mV above LX.
+  - 16 um samplers on 40 fF alone, the comparator off them: SB - SA -400 to -196 mV
+    against OUT - LX -115 to -27 mV at codes 18 to 27 at tt. The null of OUT - LX at HS
+    moved to about code 29 with the samplers' and holds' load, as it did with a 12 um HS
+    gate, whose load on ON and X slows the switch command. It was therefore not set
+    against the run code on the same netlist.
+
+- Left open: a sample of OUT - LX at the start of S3's turn-off, whose sign moved with
+  the corner in the runs above, taken through a track-and-hold whose lag stays under
+  about 10 ps on OUT's ramp and which stays off while LX rings. Neither the hold chain
+  from REFD or S3ON, nor samplers on S3's gate or on HS, gives it. The run code stays 23
   at every corner (open items ``clock_low_supply_hot`` and ``search_timing``).
