@@ -1447,6 +1447,10 @@ Run code 23 late at 1.71 V and 85 C
   The same bench on cf1138f (run folders /work/runs/w1) met every clock row at codes 17
   to 21 with ff transistors and 16 to 21 with tt, the lowest codes run; code 22 missed the
   fall (253 ps) with ff and the top (0.9497 Vdd) with tt.
+  At tt, 1.8 V, 27 C the handset bench on 32b1c48 (run folder /work/runs/w1/tt) met
+  every clock row at codes 23 to 27, and the device row from code 26 (1.971 V, against
+  2.062 V at code 23), with the energy falling from 1.669 to 1.605 C_L Vdd^2. A code
+  that followed the corner would therefore also serve the device row at tt.
 - Sensor as it stands. Search bench (``signoff sim signoff/sadrim.toml search``, one
   trial a REF period at a fixed code): on the schematic, B - A is +2.2 mV at code 23 and
   +42 mV at 31 at ff, 1.71 V, 85 C, so the free null lies near code 22 there, against
