@@ -374,9 +374,11 @@ extracted, the rest on their schematics) ended the search at code 31 and set cod
 both wakes, with a fall of 264 ps and a top of 0.947 Vdd with ff transistors and a fall
 of 253 ps and a top of 0.947 Vdd with tt; its handset runs are in "Calibrated clock at
 the crossings".
-The handset bench on cf1138f, drawn blocks extracted, met every clock row there at
-codes 17 to 21 with ff transistors and 16 to 21 with tt, the lowest codes run; code 22
-missed the fall (253 ps) with ff and the top (0.9497 Vdd) with tt.
+The handset bench there on cf1138f (``signoff sim bench/crossings.toml handset --corner
+CORNER --at code=N``, drawn blocks extracted, the rest on their schematics) met every
+clock row at codes 17 to 21 with ff transistors and 16 to 21 with tt, where 17 and 16
+were the lowest codes run; code 22 missed the fall (253 ps) with ff and the top (0.9497
+Vdd) with tt.
 
 "None" means that no run of good phases followed a wake; the bench then prints the
 record's length plus 1 us (2,225 ns). A good phase needs C_ER within 2 % of Vdd/2, which

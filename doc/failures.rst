@@ -1444,10 +1444,12 @@ Run code 23 late at 1.71 V and 85 C
   handset --at code=23`` on 0ba1361, drawn blocks extracted, run folders
   /work/runs/x23) released 39 and 38 ps after the current zeros with ff transistors (top
   0.947 Vdd, fall 263 ps) and 36 and 20 ps after with tt (top 0.946 Vdd, fall 254 ps).
-  The same bench on cf1138f (run folders /work/runs/w1) met every clock row at codes 17
-  to 21 with ff transistors and 16 to 21 with tt, the lowest codes run; code 22 missed the
-  fall (253 ps) with ff and the top (0.9497 Vdd) with tt.
-  At tt, 1.8 V, 27 C the handset bench on 32b1c48 (run folder /work/runs/w1/tt) met
+  The same bench on cf1138f (drawn blocks extracted, run folders /work/runs/w1) met
+  every clock row at codes 17 to 21 with ff transistors and 16 to 21 with tt, where 17
+  and 16 were the lowest codes run; code 22 missed the fall (253 ps) with ff and the top
+  (0.9497 Vdd) with tt.
+  At tt, 1.8 V, 27 C the handset bench on 32b1c48 (``signoff sim signoff/sadrim.toml
+  handset --corner tt --at code=N``, drawn blocks extracted, run folder /work/runs/w1/tt) met
   every clock row at codes 23 to 27, and the device row from code 26 (1.971 V, against
   2.062 V at code 23), with the energy falling from 1.669 to 1.605 C_L Vdd^2. A code
   that followed the corner would therefore also serve the device row at tt.

@@ -77,9 +77,11 @@ extracted, the rest on their schematics) ended the search at code 31 and set cod
 both wakes, with a fall of 264 ps and a top of 0.947 Vdd with ff transistors and a fall
 of 253 ps and a top of 0.947 Vdd with tt; its handset runs are in "Calibrated clock at
 the crossings".
-The handset bench on cf1138f, drawn blocks extracted, met every clock row there at
-codes 17 to 21 with ff transistors and 16 to 21 with tt, the lowest codes run; code 22
-missed the fall (253 ps) with ff and the top (0.9497 Vdd) with tt.
+The handset bench there on cf1138f (`signoff sim bench/crossings.toml handset --corner
+CORNER --at code=N`, drawn blocks extracted, the rest on their schematics) met every
+clock row at codes 17 to 21 with ff transistors and 16 to 21 with tt, where 17 and 16
+were the lowest codes run; code 22 missed the fall (253 ps) with ff and the top (0.9497
+Vdd) with tt.
 
 "None" means that no run of good phases followed a wake, so the bench prints the
 record's length plus 1 us (2,225 ns); a good phase needs C_ER within 2 % of Vdd/2, which
@@ -201,12 +203,12 @@ not counted (open item `powerdown_bench_time`).
 The datasheet is `doc/datasheet.rst`; its plots come from this run
 (`make datasheet_plots` after `make check`) and from a code sweep of the handset bench.
 
-CI on a clean clone of 8540191 with an empty HOME: 2,943 s wall and 265 CPU-minutes on 8
-cores (install 6 s, build 71 s, tests and sign-off 2,866 s); 210 tests passed. That is
-over the 200 CPU-minutes aimed at, and at about 133 minutes on 2 cores over CI's 120;
-the clock bench's two wakes at four corners are the bulk (open item `clock_bench_time`).
-The same benches and circuits took 207 CPU-minutes and 2,307 s on a93ec3c in an earlier
-session.
+CI on a clean clone of 15f16de with an empty HOME: 3,149 s wall and 278 CPU-minutes on
+8 cores (install 6 s, build 46 s, tests and sign-off 3,097 s); 210 tests passed. That is
+over the 200 CPU-minutes aimed at, and at about 139 minutes on 2 cores over CI's 120;
+the clock bench's two wakes at four corners, 37 to 40 minutes a corner, are the bulk
+(open item `clock_bench_time`). The same benches and circuits took 207 CPU-minutes and
+2,307 s on a93ec3c in an earlier session.
 
 The open items, each with its reason, are in `signoff/pending`; CI prints them last.
 
